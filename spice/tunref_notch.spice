@@ -1,0 +1,32 @@
+* tunref_notch: the ping-pong switched-capacitor notch of TUNREF's loop (reference, Section III).
+* IN is the OTA's chopped output current (OTO); OUT is VG, the follower's gate.
+*   NA high: Cs1 joined to IN (integrates the OTA current over one whole chopping period, 10 us),
+*            Cs2 joined to OUT (shares its charge with the hold capacitor Ch);
+*   NB high: the reverse.  NA and NB both high (NT, start-up): all four switches closed, continuous loop.
+* Each Cs integrates exactly one chopping period, so the chopped offset current (a 100 kHz square wave) adds
+* nothing to its charge: the notch nulls the ripple at f_chop and its harmonics. Ch gives the loop a single
+* state (R1): second root -Cs/(Cs+Ch) = -0.19, f_u = gm A beta/(2 pi (2Cs+Ch)) ~ 5 kHz with 2Cs+Ch = 51 pF.
+* Ch holds VG through every swap and its ~20 ns dead time (R11): a few fC of switch charge moves VG by
+* tens of uV. MIM bottom plates (c1) to VSS; one instance each for simulation speed (mismatch irrelevant here).
+* MIM total 2 x 4000 + 17500 = 25,500 um^2 (budget 30,000).
+.subckt tunref_notch IN OUT NA NAB NB NBB VDD VSS
+*--- capacitors ------------------------------------------------------------------------------------------------
+xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ Cs1 8 pF: with Ch sets f_u ~5 kHz
+xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ Cs2 8 pF, equal to Cs1
+xch  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=132.3 l=132.3 $ Ch 35 pF: second root -Cs/(Cs+Ch) = -0.19, holds VG in swaps
+*--- switches: minimum lvt transmission gates (IN and OUT at 0.35..1.2 V and 0.5..0.8 V; at mid-rail, 1.7 V,
+*    -40 C, standard-Vt pfets do not conduct). Tens of kOhm at worst: charge sharing Cs -> Ch settles with
+*    tau = R Cs Ch/(Cs+Ch) < 0.5 us of the 10 us window. Switch charge ~1 fC -> ~30 uV on Ch, the same every swap.
+* Cs1 to IN when NA
+xn1a IN  NA  C1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+xp1a IN  NAB C1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+* Cs2 to OUT when NA
+xn2b OUT NA  C2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+xp2b OUT NAB C2  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+* Cs2 to IN when NB
+xn2a IN  NB  C2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+xp2a IN  NBB C2  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+* Cs1 to OUT when NB
+xn1b OUT NB  C1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+xp1b OUT NBB C1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+.ends tunref_notch

@@ -1,0 +1,31 @@
+* tunref_out: output stage of TUNREF.
+* A pfet_01v8_lvt source follower (body tied to its source, VREF) takes VREF from the loop node VG:
+* VREF = VG + Vsg. A PMOS current source from VDD, mirroring the pfet diode at IBP 13:1, feeds VREF
+* with IBP ~13 uA at 27 C (core legs 6 + R4 2.5 + follower ~4.5). One unit above the 12 uA budget: R4's share
+* of the core draw is not PTAT, so the follower's current is smallest at ss, -40 C (1.8 uA with 12 units,
+* ~2.5 uA with 13, against the 1.5 uA floor).; the follower sinks what the core does not
+* take. The bias cell sinks ~1 uA PTAT from IBP, so the follower current stays PTAT-like with the core's draw.
+* No cascode: at VDD 1.7 V the source has only 0.45 V above VREF 1.25 V; the loop gain takes care of
+* its finite output resistance (long L).
+* Mirror units are separate instances so each draws its own mismatch.
+.subckt tunref_out VG VREF IBP VDD VSS
+* follower: lvt so that VG stays in the OTA output range at ss, -40 C (R6); W=8 puts it near weak
+* inversion (gm ~90 uS at 3.5 uA: pole with 10 pF near 1.4 MHz, gain ~0.9); L=1 for low 1/f and leakage
+xmf VSS VG VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ W/L 8/1: Vsg 0.34..0.77 V over corners (VG table)
+* mirror diode, 1 uA from the bias cell; lvt and W/L 2/4: Vsg ~0.7 V, Vsd(sat) ~0.15 V for 0.45 V headroom at 1.7 V
+xmd IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit 2/4: moderate inversion, L=4 for ro
+* thirteen output units, same size as the diode: 13 uA into VREF at 27 C
+xm1 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 1 of 13 (1 uA each at 27 C)
+xm2 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 2 of 13
+xm3 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 3 of 13
+xm4 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 4 of 13
+xm5 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 5 of 13
+xm6 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 6 of 13
+xm7 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 7 of 13
+xm8 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 8 of 13
+xm9 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 9 of 13
+xm10 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 10 of 13
+xm11 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 11 of 13
+xm12 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 12 of 13
+xm13 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 13 of 13: keeps the follower near 2.5 uA at ss, -40 C (1.8 uA with 12)
+.ends tunref_out

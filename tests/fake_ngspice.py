@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""A stand-in for `ngspice -b DECK` used by test_trim.py to run tunref.trim's command-line main without a
+simulator. It reads the deck tunref.trim wrote (the T bits, `option temp`, the stop time and the wrdata path) and
+writes the waveforms a running reference would give: VREF = a synthetic VREF(T, code) plus a small square ripple
+at the chopping frequency, and PH1 toggling at 100 kHz. FAKE_MODE picks a fault: dead (VREF near 0), stuck
+(PH1 never toggles), unsettled (VREF still ramping), wrongtemp (the log reports another temperature), crash
+(non-zero exit)."""
+
+import os
+import re
+import sys
+
+
+def vref_model(code, temp_c):
+    # 1.2 mV a code, code 32 reads 1.2515 V at 27 C; a 4 mV bow peaking at 39 C; the PTAT trim tilts with code
+    bow = -4.0e-3 * ((temp_c - 39.0) / 85.0) ** 2
+    tilt = 1.2e-3 * (code - 32) * (temp_c - 27.0) / 300.0
+    return 1.2515 + 1.2e-3 * (code - 32) + bow - (-4.0e-3 * ((27.0 - 39.0) / 85.0) ** 2) + tilt
+
+
+def main():
+    deck = open(sys.argv[-1]).read()
+    mode = os.environ.get("FAKE_MODE", "ok")
+    if mode == "crash":
+        print("Error: fake simulator crash")
+        return 1
+    vdd = float(re.search(r"^vvdd VDD 0 pwl\(0 0 \S+ (\S+)\)", deck, re.M).group(1))
+    code = 0
+    for k in range(6):
+        lvl = float(re.search(r"^vt%d T%d 0 (\S+)" % (k, k), deck, re.M).group(1))
+        code |= (1 if lvl > vdd / 2 else 0) << k
+    temp_c = float(re.search(r"^option temp=(\S+)", deck, re.M).group(1))
+    t_stop = float(re.search(r"^tran \S+ (\S+) uic", deck, re.M).group(1))
+    out = re.search(r"^wrdata (\S+) ", deck, re.M).group(1)
+    print("Doing analysis at TEMP = %f and TNOM = 27.000000" % (temp_c + (50.0 if mode == "wrongtemp" else 0.0)))
+    v0 = vref_model(code, temp_c)
+    if mode == "dead":
+        v0 = 0.21
+    n = 4000
+    with open(out, "w") as f:
+        f.write("time v(vref) v(xdut.ph1)\n")
+        for i in range(n + 1):
+            t = t_stop * i / n
+            phase = (t * 100e3) % 1.0
+            ph1 = vdd if phase < 0.5 and mode != "stuck" else 0.0
+            ripple = 0.1e-3 if phase < 0.5 else -0.1e-3
+            drift = 2e-3 * t / t_stop if mode == "unsettled" else 0.0
+            f.write("%.9e %.9e %.9e\n" % (t, v0 + ripple + drift, ph1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,264 @@
+"""Figures of TUNREF's transient benches, computed from the waveforms that each deck writes with `wrdata`.
+
+Run by signoff after each run of a deck (`post = "python3 -m tunref.benchpost BENCH ..."`), in the project's
+root, with SIGNOFF_DIR the run's folder and the corner's parameters in SIGNOFF_*. Each bench first proves its
+reference alive (design review R8); a dead run prints FAILED with the reason, no figure, and exits 1.
+Only the row's figure carries the row's name; every other printed value has a name of its own.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+from tunref import zloop
+from tunref.measure import (ALIVE_TOL, VREF_NOM, BenchFailure, _interp, check_alive, env_float, period_averages,
+                            read_wrdata, window_mean, window_peak_to_peak)
+
+
+def _waves(name):
+    return read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
+
+
+def _chop_period():
+    return 2.0 / env_float("f_clk")          # the chopper runs at half the bench clock
+
+
+def _col(w, name):
+    if name not in w:
+        raise BenchFailure("waveform %s not written by the deck (have: %s)" % (name, " ".join(sorted(w))))
+    return w[name]
+
+
+def idd(a):
+    """Supply current averaged over whole chopping periods at steady state."""
+    w = _waves("idd.dat")
+    t, tc = w["time"], _chop_period()
+    check_alive(t, _col(w, "v(vref)"), _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods)
+    i = window_mean(t, _col(w, "i(vsup)"), a.t0, tc, a.periods)
+    print("idd_ua = %.3f" % (-i * 1e6))
+
+
+def offset(a):
+    """Residual input offset with chopping on: the mean of SA - SB over whole periods, for the product as
+    wired (its own mismatch) and for a copy with a 3-sigma offset inside the choppers (R10)."""
+    w = _waves("offset.dat")
+    t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
+    out = {}
+    for tag, inst in (("residual_uv", "xdut"), ("residual_3sigma_uv", "xvos")):
+        vref = _col(w, "v(%s)" % ("vref" if inst == "xdut" else "vref3s"))
+        check_alive(t, vref, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
+        sa, sb = _col(w, "v(%s.sa)" % inst), _col(w, "v(%s.sb)" % inst)
+        diff = [x - y for x, y in zip(sa, sb)]
+        out[tag] = abs(window_mean(t, diff, a.t0, tc, a.periods)) * 1e6
+    print("residual_uv = %.3f" % out["residual_uv"])
+    print("residual_3sigma_uv = %.3f" % out["residual_3sigma_uv"])
+
+
+def ripple(a):
+    """VREF peak to peak over whole chopping periods at steady state, with a 3-sigma offset inside the
+    choppers (R10); the window includes the notch swaps (R11)."""
+    w = _waves("ripple.dat")
+    t, tc = w["time"], _chop_period()
+    vref = _col(w, "v(vref)")
+    check_alive(t, vref, _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods)
+    pp = window_peak_to_peak(t, vref, a.t0, a.t0 + a.periods * tc)
+    print("vref_pp_mv = %.4f" % (pp * 1e3))
+
+
+def line(a):
+    """|VREF(vdd_max) - VREF(vdd_min)|, each a mean over whole periods once settled after the supply step."""
+    w = _waves("line.dat")
+    t, tc = w["time"], _chop_period()
+    vref, ph1 = _col(w, "v(vref)"), _col(w, "v(xdut.ph1)")
+    lo = check_alive(t, vref, ph1, env_float("vdd_min"), a.t0, tc, a.periods)
+    hi = check_alive(t, vref, ph1, env_float("vdd_max"), a.t1, tc, a.periods)
+    print("vref_at_vdd_min_v = %.6f" % lo)
+    print("vref_at_vdd_max_v = %.6f" % hi)
+    print("dvref_mv = %.4f" % (abs(hi - lo) * 1e3))
+
+
+def startup(a):
+    """Time from the start of the supply ramp until VREF stays within 0.5% of its final value (the mean of
+    the last periods), for the product and for a 3-sigma offset of each sign inside the choppers (second
+    review, case 1); the figure is the latest of the three."""
+    w = _waves("startup.dat")
+    t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
+    worst = None
+    for tag, node, inst in (("nom", "vref", "xdut"), ("pos", "vrefp", "xpos"), ("neg", "vrefn", "xneg")):
+        v = _col(w, "v(%s)" % node)
+        final = check_alive(t, v, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
+        band = 0.005 * final
+        last = 0.0
+        for x, y in zip(t, v):
+            if x > a.t0 + a.periods * tc:
+                break
+            if abs(y - final) > band:
+                last = x
+        if last >= a.t0:
+            raise BenchFailure("%s: VREF still outside 0.5%% of its final value inside the final window" % tag)
+        print("t_settle_%s_us = %.2f" % (tag, last * 1e6))
+        worst = last if worst is None else max(worst, last)
+    print("t_settle_us = %.2f" % (worst * 1e6))
+
+
+def step(a):
+    """A 1 mV step in series with SA outside the choppers: period averages of VREF before and after, the
+    overshoot of the averages beyond their final change, and the alternating part of successive averages
+    (design review R1: a second root near -1 shows as a period-to-period alternation)."""
+    w = _waves("step.dat")
+    t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
+    vref = _col(w, "v(vref)")
+    check_alive(t, vref, _col(w, "v(xdut.ph1)"), vdd, a.t0, tc, a.periods)
+    n_before = int(round((a.tstep - a.t0) / tc))
+    if n_before < 2:
+        raise BenchFailure("fewer than two periods before the step")
+    avgs = period_averages(t, vref, a.t0, tc, a.periods)
+    before = sum(avgs[:n_before]) / n_before
+    after = avgs[n_before:]
+    final = sum(after[-4:]) / 4
+    change = final - before
+    if abs(change) < 1e-3:
+        raise BenchFailure("VREF moved %.3g mV for the step: the loop does not respond" % (change * 1e3))
+    peak = max((x - before) / change for x in after)
+    overshoot = max(0.0, (peak - 1.0) * 100.0)
+    # Fit after = A + B*r^k + C*(-1)^k over a grid of r; C is the alternating part (R1).
+    best = None
+    ks = range(len(after))
+    for i in range(1, 1000):
+        r = i / 1000.0
+        cols = [[1.0] * len(after), [r ** k for k in ks], [(-1.0) ** k for k in ks]]
+        sol = _lsq(cols, after)
+        if sol is None:
+            continue
+        res = sum((after[k] - sum(c[k] * s for c, s in zip(cols, sol))) ** 2 for k in ks)
+        if best is None or res < best[0]:
+            best = (res, r, sol)
+    if best is None:
+        raise BenchFailure("the step response could not be fitted")
+    _, r, sol = best
+    print("step_change_mv = %.4f" % (change * 1e3))
+    print("step_root_slow = %.4f" % r)
+    print("step_alternating_mv = %.5f" % (abs(sol[2]) * 1e3))
+    print("overshoot_pct = %.3f" % overshoot)
+
+
+def _lsq(cols, y):
+    """Least squares for a few columns by the normal equations (3x3 at most), Gaussian elimination."""
+    n = len(cols)
+    m = [[sum(a * b for a, b in zip(cols[i], cols[j])) for j in range(n)] + [sum(a * b for a, b in zip(cols[i], y))]
+         for i in range(n)]
+    for i in range(n):
+        p = max(range(i, n), key=lambda r: abs(m[r][i]))
+        if abs(m[p][i]) < 1e-30:
+            return None
+        m[i], m[p] = m[p], m[i]
+        for r in range(n):
+            if r != i:
+                f = m[r][i] / m[i][i]
+                m[r] = [x - f * z for x, z in zip(m[r], m[i])]
+    return [m[i][n] / m[i][i] for i in range(n)]
+
+
+def _op_values():
+    """The operating-point values that a small-signal deck echoes into its log as `op_NAME = value`."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    if not os.path.exists(path):
+        raise BenchFailure("no run.log in the run's folder")
+    vals = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip().startswith("op_"):
+                vals[parts[0].strip()] = float(parts[1])
+    return vals
+
+
+def _check_op_alive(vals):
+    """R8 for the frozen small-signal benches: both copies' operating points hold VREF within 3% of 1.25 V.
+    (Their choppers are held by the bench's own DC levels, so there is no toggling to check.)"""
+    for key in ("op_vref_state1_v", "op_vref_state2_v"):
+        if key not in vals:
+            raise BenchFailure("the deck did not echo %s" % key)
+        if not abs(vals[key] - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
+            raise BenchFailure("reference dead at the operating point: %s = %.4f V" % (key, vals[key]))
+
+
+def loop(a):
+    """Phase margin of the loop broken at VG, the lower of the two frozen chopper states."""
+    _check_op_alive(_op_values())
+    w = _waves("loop.dat")
+    f = w["frequency"]
+    pms = []
+    for s in ("1", "2"):
+        db, ph = _col(w, "db" + s), _col(w, "ph" + s)
+        if db[0] <= 0:
+            raise BenchFailure("state %s: loop gain %.1f dB at %.3g Hz, below unity already" % (s, db[0], f[0]))
+        cross = None
+        for i in range(1, len(f)):
+            if db[i - 1] > 0 >= db[i]:
+                x = db[i - 1] / (db[i - 1] - db[i])
+                cross = (f[i - 1] * (f[i] / f[i - 1]) ** x, ph[i - 1] + x * (ph[i] - ph[i - 1]))
+                break
+        if cross is None:
+            raise BenchFailure("state %s: the loop gain never falls through 0 dB" % s)
+        # loop gain phase referred to 0 deg for negative feedback; the margin is its distance from -180 deg
+        pm = 180.0 + ((cross[1] + 180.0) % 360.0 - 180.0)
+        print("unity_state%s_khz = %.3f" % (s, cross[0] / 1e3))
+        # R1: both roots of the sampled loop with this f_u and the notch's own capacitors
+        cs, ch = zloop.notch_caps(os.path.join(a.root, "spice", "tunref_notch.spice"))
+        zb = zloop.budget(cross[0], cs, ch, _chop_period())
+        if not zb["stable"] or zb["pm_deg"] is None:
+            raise BenchFailure("state %s: the sampled loop is unstable, roots %s %s" % (s, zb["root_slow"],
+                                                                                      zb["root_fast"]))
+        print("z_root_slow_state%s = %.4f" % (s, zb["root_slow"].real))
+        print("z_root_fast_state%s = %.4f" % (s, zb["root_fast"].real))
+        print("z_pm_state%s_deg = %.2f" % (s, zb["pm_deg"]))
+        print("pm_state%s_deg = %.2f" % (s, pm))
+        print("dc_gain_state%s_db = %.1f" % (s, db[0]))
+        pms.append(pm)
+    print("pm_deg = %.2f" % min(pms))
+
+
+def noise(a):
+    """Output noise density at 1 kHz, the higher of the two frozen states: an estimate (see the deck)."""
+    _check_op_alive(_op_values())
+    worst = 0.0
+    for s in ("1", "2"):
+        w = _waves("noise%s.dat" % s)
+        f, v = w["frequency"], _col(w, "onoise_spectrum")
+        if not f[0] <= 1e3 <= f[-1]:
+            raise BenchFailure("the noise sweep does not reach 1 kHz")
+        # log-log interpolation at 1 kHz
+        lf = [math.log10(x) for x in f]
+        lv = [math.log10(max(x, 1e-30)) for x in v]
+        vn = 10 ** _interp(lf, lv, 3.0)
+        print("vn_1k_state%s_uv = %.4f" % (s, vn * 1e6))
+        worst = max(worst, vn)
+    print("estimate: frozen-chopper .noise, the OTA's unchopped flicker noise included")
+    print("vn_1k_uv = %.4f" % (worst * 1e6))
+
+
+BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup, "step": step,
+           "loop": loop, "noise": noise}
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("bench", choices=sorted(BENCHES))
+    p.add_argument("--t0", type=float, help="start of the (first) measuring window, s")
+    p.add_argument("--t1", type=float, help="start of the second window (line), s")
+    p.add_argument("--periods", type=int, help="whole chopping periods in each window")
+    p.add_argument("--root", default=".", help="the project's root (signoff starts scripts there)")
+    p.add_argument("--tstep", type=float, help="time of the step (step), s")
+    a = p.parse_args(argv)
+    try:
+        BENCHES[a.bench](a)
+    except BenchFailure as e:
+        print("FAILED: %s" % e)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
