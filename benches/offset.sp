@@ -2,7 +2,7 @@ TUNREF offset: residual OTA input offset with chopping on, averaged over whole c
 * Two copies in one transient, code 32: the product as wired (xdut; in a mismatch sample its own devices give
 * the offset), and the bench wiring with a 3-sigma offset put inside the choppers (xvos, design review R10), whose
 * residual a project goal bounds so that a stuck chopper fails at every corner. Figure: |mean(SA - SB)| over
-* 20 whole periods after settling, in uV. Every node starts at 0 (uic) under a supply ramp.
+* 10 whole periods after settling (from 200 us), in uV. Every node starts at 0 (uic) under a supply ramp.
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/probe_wiring.inc
 .include $ROOT/benches/fixture.inc
@@ -16,7 +16,7 @@ cload3 vref3s 0 {c_load}
 .save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb) v(vref3s) v(xvos.ph1) v(xvos.sa) v(xvos.sb)
 .control
 set num_threads=1
-tran 50n 600u uic
+tran 250n 305u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -11,7 +11,7 @@ cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1)
 .control
 set num_threads=1
-tran 50n 500u uic
+tran 250n 305u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -17,7 +17,7 @@ cloadn vrefn 0 {c_load}
 .save v(vref) v(vrefp) v(vrefn) v(xdut.ph1) v(xpos.ph1) v(xneg.ph1)
 .control
 set num_threads=1
-tran 50n 500u uic
+tran 250n 305u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -5,15 +5,16 @@
 *   NB high: the reverse.  NA and NB both high (NT, start-up): all four switches closed, continuous loop.
 * Each Cs integrates exactly one chopping period, so the chopped offset current (a 100 kHz square wave) adds
 * nothing to its charge: the notch nulls the ripple at f_chop and its harmonics. Ch gives the loop a single
-* state (R1): second root -Cs/(Cs+Ch) = -0.19, f_u = gm A beta/(2 pi (2Cs+Ch)) ~ 5 kHz with 2Cs+Ch = 51 pF.
-* Ch holds VG through every swap and its ~20 ns dead time (R11): a few fC of switch charge moves VG by
-* tens of uV. MIM bottom plates (c1) to VSS; one instance each for simulation speed (mismatch irrelevant here).
-* MIM total 2 x 4000 + 17500 = 25,500 um^2 (budget 30,000).
+* state (R1): second root -Cs/(Cs+Ch) = -0.19, f_u = gm A beta/(2 pi (2Cs+Ch)) ~ 10 kHz with 2Cs+Ch = 25.5 pF,
+* a gain of about 0.5 a period: the loop settles by e every ~15 us (see the design notes: halved from 51 pF).
+* Ch holds VG through every swap and its ~20 ns dead time (R11): ~1 fC of switch charge moves VG by ~60 uV,
+* the same at every swap. MIM bottom plates (c1) to VSS; one instance each for simulation speed (mismatch irrelevant here).
+* MIM total 2 x 2000 + 8740 = 12,740 um^2 (budget 30,000).
 .subckt tunref_notch IN OUT NA NAB NB NBB VDD VSS
 *--- capacitors ------------------------------------------------------------------------------------------------
-xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ Cs1 8 pF: with Ch sets f_u ~5 kHz
-xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ Cs2 8 pF, equal to Cs1
-xch  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=132.3 l=132.3 $ Ch 35 pF: second root -Cs/(Cs+Ch) = -0.19, holds VG in swaps
+xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ Cs1 4 pF: with Ch sets f_u ~10 kHz (gain ~0.5 a period)
+xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ Cs2 4 pF, equal to Cs1
+xch  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=93.5 l=93.5 $ Ch 17.5 pF: second root -Cs/(Cs+Ch) = -0.19, holds VG in swaps
 *--- switches: minimum lvt transmission gates (IN and OUT at 0.35..1.2 V and 0.5..0.8 V; at mid-rail, 1.7 V,
 *    -40 C, standard-Vt pfets do not conduct). Tens of kOhm at worst: charge sharing Cs -> Ch settles with
 *    tau = R Cs Ch/(Cs+Ch) < 0.5 us of the 10 us window. Switch charge ~1 fC -> ~30 uV on Ch, the same every swap.

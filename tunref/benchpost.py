@@ -239,8 +239,34 @@ def noise(a):
     print("vn_1k_uv = %.4f" % (worst * 1e6))
 
 
+def ladder(a):
+    """Design review R12: VREF at all 64 codes (ideal amplifier, one code every TCODE seconds); the
+    least-squares line through them, its step, and INL and DNL in LSB."""
+    w = _waves("ladder.dat")
+    t, vref = w["time"], _col(w, "v(vref)")
+    tcode = a.tcode
+    if t[-1] < 64 * tcode * (1 - 1e-6):
+        raise BenchFailure("the transient stopped at %.3g s, before code 63 ended" % t[-1])
+    v = [_interp(t, vref, (c + 0.9) * tcode) for c in range(64)]
+    for c in (0, 32, 63):
+        if not abs(v[c] - VREF_NOM) <= 0.1 * VREF_NOM:
+            raise BenchFailure("reference dead at code %d: VREF %.4f V" % (c, v[c]))
+    n = 64
+    mc, mv = (n - 1) / 2.0, sum(v) / n
+    slope = sum((c - mc) * (v[c] - mv) for c in range(n)) / sum((c - mc) ** 2 for c in range(n))
+    if not slope > 0:
+        raise BenchFailure("VREF does not rise with the code (slope %.4g mV a code)" % (slope * 1e3))
+    inl = max(abs(v[c] - (mv + slope * (c - mc))) for c in range(n)) / slope
+    dnl = max(abs((v[c + 1] - v[c]) / slope - 1.0) for c in range(n - 1))
+    print("ladder_vref_code0_v = %.6f" % v[0])
+    print("ladder_vref_code32_v = %.6f" % v[32])
+    print("ladder_vref_code63_v = %.6f" % v[63])
+    print("ladder_step_mv = %.4f" % (slope * 1e3))
+    print("ladder_inl_lsb = %.3f" % inl)
+    print("ladder_dnl_lsb = %.3f" % dnl)
+
 BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup, "step": step,
-           "loop": loop, "noise": noise}
+           "loop": loop, "noise": noise, "ladder": ladder}
 
 
 def main(argv=None):
@@ -251,6 +277,7 @@ def main(argv=None):
     p.add_argument("--periods", type=int, help="whole chopping periods in each window")
     p.add_argument("--root", default=".", help="the project's root (signoff starts scripts there)")
     p.add_argument("--tstep", type=float, help="time of the step (step), s")
+    p.add_argument("--tcode", type=float, default=2e-6, help="time a code (ladder), s")
     a = p.parse_args(argv)
     try:
         BENCHES[a.bench](a)

@@ -53,11 +53,12 @@ PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them
 # start-up cell brings the reference up, so no .ic can hide a dead state. VREF is the mean over the last
 # WINDOW_PERIODS whole chopping periods; the window before it must agree within SETTLED_TOL_V, else the loop has
 # not settled and the run fails (raise SETTLE_S rather than loosen the tolerance).
-SETTLE_S = 200e-6            # after the ramp: start-up (<= 200 us by the specification) and settling
+SETTLE_S = 150e-6            # after the ramp: start-up (~80 us) and settling (by e every ~15 us at tt)
 WINDOW_PERIODS = 4           # chopping periods in each averaging window (40 us at 100 kHz)
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given
 INNER_TEMPS_C = (0.0, 40.0, 85.0)   # besides t_min, t_trim and t_max
+TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 2 ns edges are breakpoints
 NGSPICE = "ngspice"
 
 
@@ -239,7 +240,7 @@ class Bench:
             "set wr_vecnames",
             "option temp=%g" % temp_c,
             "save v(vref) v(xdut.ph1)",
-            "tran 20n %.6g uic" % self.t_stop,
+            "tran %.6g %.6g uic" % (TRAN_STEP_S, self.t_stop),
             "wrdata %s v(vref) v(xdut.ph1)" % (self.workdir / (name + ".dat")),
             ".endc",
             ".end",
