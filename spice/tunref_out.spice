@@ -3,7 +3,7 @@
 * VREF = VG + Vsg. A PMOS current source from VDD, mirroring the pfet diode at IBP 13:1, feeds VREF
 * with IBP ~13 uA at 27 C (core legs 6 + R4 2.5 + follower ~4.5). One unit above the 12 uA budget: R4's share
 * of the core draw is not PTAT, so the follower's current is smallest at ss, -40 C (1.8 uA with 12 units,
-* ~2.5 uA with 13, against the 1.5 uA floor).; the follower sinks what the core does not
+* ~2.5 uA with 13, against the 1.5 uA floor). The follower sinks what the core does not
 * take. The bias cell sinks ~1 uA PTAT from IBP, so the follower current stays PTAT-like with the core's draw.
 * No cascode: at VDD 1.7 V the source has only 0.45 V above VREF 1.25 V; the loop gain takes care of
 * its finite output resistance (long L).

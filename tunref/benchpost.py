@@ -220,8 +220,34 @@ def loop(a):
     print("pm_deg = %.2f" % min(pms))
 
 
+def _read_ascii_raw(path):
+    """One-point ngspice ASCII raw file: {vector name: value}."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as e:
+        raise BenchFailure("noise summary not written by the deck: %s" % e)
+    try:
+        n = int([x for x in lines if x.startswith("No. Variables:")][0].split(":")[1])
+        i, j = lines.index("Variables:"), lines.index("Values:")
+        names = [lines[i + 1 + k].split("\t")[2] for k in range(n)]
+        vals = [float(x.split()[-1]) for x in lines[j + 1:] if x.strip()][:n]
+    except (IndexError, ValueError) as e:
+        raise BenchFailure("unreadable noise summary %s: %s" % (path, e))
+    if len(vals) != n:
+        raise BenchFailure("noise summary %s holds %d of %d values" % (path, len(vals), n))
+    return dict(zip(names, vals))
+
+
+# Devices inside the choppers: the OTA and the input chopper. Chopping moves their flicker noise to the
+# chopping frequency and its odd harmonics, where the notch removes it; the frozen .noise run cannot show
+# that, so their flicker share is taken out of the 1 kHz figure. Flicker of every other device (core,
+# bias, follower, trim tree, notch switches) stays in, as it stays in the product.
+CHOPPED = (".xota.", ".xchop.")
+
+
 def noise(a):
-    """Output noise density at 1 kHz, the higher of the two frozen states: an estimate (see the deck)."""
+    """Output noise density at 1 kHz in each frozen chopper state, the higher of the two: an estimate
+    (see the deck). The figure is the .noise density less the flicker of the chopped devices."""
     _check_op_alive(_op_values())
     worst = 0.0
     for s in ("1", "2"):
@@ -229,14 +255,69 @@ def noise(a):
         f, v = w["frequency"], _col(w, "onoise_spectrum")
         if not f[0] <= 1e3 <= f[-1]:
             raise BenchFailure("the noise sweep does not reach 1 kHz")
-        # log-log interpolation at 1 kHz
         lf = [math.log10(x) for x in f]
         lv = [math.log10(max(x, 1e-30)) for x in v]
-        vn = 10 ** _interp(lf, lv, 3.0)
+        print("vn_10hz_frozen_state%s_uv = %.4f" % (s, 10 ** _interp(lf, lv, 1.0) * 1e6))
+        d = _read_ascii_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise1k_%s.raw" % s))
+        total = d.get("onoise_spectrum")
+        flick = [(k, x) for k, x in d.items() if k.startswith("onoise.") and k.endswith(".1overf")]
+        if total is None or not flick:
+            raise BenchFailure("noise summary %s has no total or no flicker generators" % s)
+        fl_all = math.sqrt(sum(x * x for _, x in flick))
+        fl_chop = math.sqrt(sum(x * x for k, x in flick if any(c in k for c in CHOPPED)))
+        vn = math.sqrt(max(total * total - fl_chop * fl_chop, 0.0))
+        print("vn_1k_frozen_state%s_uv = %.4f" % (s, total * 1e6))
+        print("flicker_chopped_state%s_uv = %.4f" % (s, fl_chop * 1e6))
+        print("flicker_mos_unchopped_state%s_uv = %.4f" % (s, math.sqrt(max(fl_all ** 2 - fl_chop ** 2, 0)) * 1e6))
         print("vn_1k_state%s_uv = %.4f" % (s, vn * 1e6))
         worst = max(worst, vn)
-    print("estimate: frozen-chopper .noise, the OTA's unchopped flicker noise included")
+    print("estimate: frozen-chopper .noise at 1 kHz less the chopped devices' flicker noise")
     print("vn_1k_uv = %.4f" % (worst * 1e6))
+
+
+# R6: the OTA's output range is where its output resistance stays at or above 0.5 Gohm: with its gm of ~20 uS a
+# DC gain of at least 80 dB (the design aims at 90 dB at VG; 10 dB less still keeps the input error V_G/A0
+# below 0.1 mV)
+ROUT_MIN_OHM = 0.5e9
+
+
+def vgwin(a):
+    """Design review R6: VG at the operating point against the OTA's output range, the span of output voltage
+    around VG over which its output resistance stays at or above ROUT_MIN_OHM."""
+    vals = _op_values()
+    _check_op_alive(vals)
+    if "op_vg_v" not in vals:
+        raise BenchFailure("the deck did not echo op_vg_v")
+    vg = vals["op_vg_v"]
+    w = _waves("vgwin.dat")
+    t, v, i = w["time"], _col(w, "v(vgn3)"), _col(w, "i(vout)")
+    # resample the ramp on a 10 mV grid (the transient's own points are uneven)
+    grid = [t[0] + k * (t[-1] - t[0]) / 180 for k in range(181)]
+    v = [_interp(t, v, x) for x in grid]
+    i = [_interp(t, i, x) for x in grid]
+    if not (v[0] < 0.05 and v[-1] > env_float("vdd") - 0.05):
+        raise BenchFailure("the ramp did not span 0 to VDD (%.3f to %.3f V)" % (v[0], v[-1]))
+    # output conductance -dI/dV (I flows into VOUT), central differences over +-30 mV; the notch capacitors'
+    # constant C dV/dt current drops out. Near the top of the gain g crosses zero: that counts as inside.
+    h = 3
+    pts = [(v[k], -(i[k + h] - i[k - h]) / (v[k + h] - v[k - h])) for k in range(h, len(v) - h)]
+    gmax = 1.0 / ROUT_MIN_OHM
+    k0 = min(range(len(pts)), key=lambda k: abs(pts[k][0] - vg))
+    print("gout_at_vg_ns = %.4f" % (pts[k0][1] * 1e9))
+    if pts[k0][1] > gmax:
+        raise BenchFailure("VG %.3f V lies outside the OTA's output range: output resistance %.3g ohm there"
+                           % (vg, 1 / pts[k0][1]))
+    lo = hi = k0
+    while lo > 0 and pts[lo - 1][1] <= gmax:
+        lo -= 1
+    while hi < len(pts) - 1 and pts[hi + 1][1] <= gmax:
+        hi += 1
+    vlo, vhi = pts[lo][0], pts[hi][0]
+    print("vg_v = %.4f" % vg)
+    print("ota_out_lo_v = %.4f" % vlo)
+    print("ota_out_hi_v = %.4f" % vhi)
+    print("vg_margin_lo_mv = %.1f" % ((vg - vlo) * 1e3))
+    print("vg_margin_hi_mv = %.1f" % ((vhi - vg) * 1e3))
 
 
 def ladder(a):
@@ -248,9 +329,20 @@ def ladder(a):
     if t[-1] < 64 * tcode * (1 - 1e-6):
         raise BenchFailure("the transient stopped at %.3g s, before code 63 ended" % t[-1])
     v = [_interp(t, vref, (c + 0.9) * tcode) for c in range(64)]
-    for c in (0, 32, 63):
+    # R8: alive at mid code within 3%; every code on the bandgap's live solution (the other one is near 0.4 V),
+    # the ends lying up to 3% off by design
+    if not abs(v[32] - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
+        raise BenchFailure("reference dead at code 32: VREF %.4f V" % v[32])
+    for c in range(64):
         if not abs(v[c] - VREF_NOM) <= 0.1 * VREF_NOM:
-            raise BenchFailure("reference dead at code %d: VREF %.4f V" % (c, v[c]))
+            raise BenchFailure("reference off its live solution at code %d: VREF %.4f V" % (c, v[c]))
+    # each reading settled: the reading at 0.7 of the code's time equals the one at 0.9 within 0.02 mV
+    early = [_interp(t, vref, (c + 0.7) * tcode) for c in range(64)]
+    worst = max(abs(x - y) for x, y in zip(v, early))
+    print("ladder_settling_mv = %.4f" % (worst * 1e3))
+    if worst > 2e-5:
+        raise BenchFailure("VREF not settled within a code's time: %.3f mV between 0.7 and 0.9 of it"
+                           % (worst * 1e3))
     n = 64
     mc, mv = (n - 1) / 2.0, sum(v) / n
     slope = sum((c - mc) * (v[c] - mv) for c in range(n)) / sum((c - mc) ** 2 for c in range(n))
@@ -265,8 +357,9 @@ def ladder(a):
     print("ladder_inl_lsb = %.3f" % inl)
     print("ladder_dnl_lsb = %.3f" % dnl)
 
+
 BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup, "step": step,
-           "loop": loop, "noise": noise, "ladder": ladder}
+           "loop": loop, "noise": noise, "ladder": ladder, "vgwin": vgwin}
 
 
 def main(argv=None):
@@ -277,7 +370,7 @@ def main(argv=None):
     p.add_argument("--periods", type=int, help="whole chopping periods in each window")
     p.add_argument("--root", default=".", help="the project's root (signoff starts scripts there)")
     p.add_argument("--tstep", type=float, help="time of the step (step), s")
-    p.add_argument("--tcode", type=float, default=2e-6, help="time a code (ladder), s")
+    p.add_argument("--tcode", type=float, default=10e-6, help="time a code (ladder), s")
     a = p.parse_args(argv)
     try:
         BENCHES[a.bench](a)

@@ -31,6 +31,11 @@ from pathlib import Path
 
 from tunref.measure import BenchFailure, check_alive, read_wrdata, window_mean
 
+# The bench's block is the core (signoff's `cell`): $SIGNOFF_NETLIST holds it, as drawn and extracted once its
+# layout exists. The other leaves come from their schematics in spice/.
+OTHER_LEAVES = ("tunref_trim", "tunref_chop", "tunref_ota", "tunref_notch", "tunref_out", "tunref_clkgen",
+                "tunref_bias")
+
 # ---- design constants of the trim ---------------------------------------------------------------------------
 VREF_NOM_V = 1.250           # V, the specification's output
 
@@ -198,7 +203,8 @@ class Bench:
         self.f_clk = _env_num("F_CLK")
         self.c_load = _env_num("C_LOAD")
         self.t_ramp = _env_num("T_RAMP", T_RAMP_DEFAULT_S)
-        for path in (self.header, self.netlist, self.root / "spice" / "tunref.spice"):
+        for path in [self.header, self.netlist, self.root / "spice" / "tunref.spice"] + [
+                self.root / "spice" / (leaf + ".spice") for leaf in OTHER_LEAVES]:
             if not Path(path).is_file():
                 raise SimError("file not found: %s" % path)
         if abs(self.vref_nom - VREF_NOM_V) > 1e-9:
@@ -223,6 +229,9 @@ class Bench:
             % (code, temp_c, self.corner, self.seed),
             ".include %s" % self.header,
             ".include %s" % self.netlist,
+        ]
+        lines += [".include %s" % (self.root / "spice" / (leaf + ".spice")) for leaf in OTHER_LEAVES]
+        lines += [
             ".include %s" % (self.root / "spice" / "tunref.spice"),
             "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref",
             "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",

@@ -1,0 +1,77 @@
+# TUNREF: chopped 1.25 V bandgap reference, SKY130
+
+TUNREF is a voltage reference IP for the synthesizer and baseband converters of a 2.4 GHz low-power radio:
+1.250 V within ±0.5% from -40 to 125 C after one PTAT trim at 27 C, from a 1.7 to 1.9 V supply, into 10 pF.
+It is a Kuijk bandgap whose amplifier is chopped at 100 kHz, so that its offset leaves the output; a ping-pong
+switched-capacitor notch inside the loop integrates over whole chopping periods and removes the chopping ripple
+(after *A Single-Trim CMOS Bandgap Reference With an Inaccuracy of ±0.15% From -40 °C to 125 °C*, IEEE JSSC 2011).
+This release is the first cut: every block at transistor level on the schematic, working at every corner; the
+drawn core, the model, the control logic and the datasheet come later (see Status).
+
+## Block diagram
+
+```
+ CLK 200 kHz -> [clkgen] -> PH1 PH1B PH2 PH2B (100 kHz chop)   NA NAB NB NBB (notch swap on CLK falling edges)
+                   ^ NT (all notch switches closed during start-up; the chopper keeps running)
+ VDD -> [bias + start-up] -> IBN, IBP, NT; kicks VG while VREF is low
+                                SA -> [chop] -> [OTA, output and mirror choppers] -> OTO -> [notch: Cs1, Cs2 -> Ch] -> VG
+                                SB ------^                                                                            |
+ VREF <- [out: pfet_01v8_lvt follower] <---------------------------------------------------------------------------+
+ VREF -> [core: Q1 x1 leg -> SA (with the tree replica); Q2 x8 leg through TTOP..TBOT] ; 10 pF load
+ T[5:0] -> [trim: shunt, 236-unit string, 6-level transmission-gate tree] -> SB
+```
+
+| cell | file | ports |
+|---|---|---|
+| core | `spice/tunref_core.spice` | VREF SA TTOP TBOT VSS |
+| trim | `spice/tunref_trim.spice` | TTOP TBOT SB T0..T5 VDD VSS |
+| input chopper | `spice/tunref_chop.spice` | IP IN OP ON PH1 PH1B PH2 PH2B VDD VSS |
+| OTA | `spice/tunref_ota.spice` | INP INN OUT PH1 PH1B PH2 PH2B IBN VDD VSS |
+| notch | `spice/tunref_notch.spice` | IN OUT NA NAB NB NBB VDD VSS |
+| output follower | `spice/tunref_out.spice` | VG VREF IBP VDD VSS |
+| clock generator | `spice/tunref_clkgen.spice` | CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS |
+| bias and start-up | `spice/tunref_bias.spice` | VREF VG IBN IBP NT VDD VSS |
+| top level (wiring) | `spice/tunref.spice` | VDD VSS CLK T0..T5 VREF |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and test
+
+On a fresh machine, from the repository's root:
+
+    make setup     # installs pytest, checks that ngspice, signoff and python3 are on PATH
+    make test      # pytest (the trim search), prints signoff/pending, then signoff run signoff/tunref.toml
+
+`.ci/run` installs what it uses and calls `make test`.
+
+The project needs these tools, installed on the machine and not part of the repository:
+- `signoff`, the sign-off command. `signoff run signoff/tunref.toml` runs every bench at every corner and
+  mismatch sample, the project goals and the planted faults, and compares the locked limits. Its last line is
+  the verdict, and **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means every failure stands on the
+  pending list (`signoff/pending`), which `make test` prints.
+- ngspice (45) and the SKY130 kit (`sky130A`) under `$PDK_ROOT`; Python 3.11 with pytest.
+
+While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH --corner tt`.
+
+## Repository
+
+| path | what |
+|---|---|
+| `spice/` | the eight leaf cells and the top level, hand-written SPICE, the reason for each size beside the device |
+| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `loop`, `step`, `noise`, `ladder`, `vgwin`) |
+| `tunref/trim.py` | the trim search and the `trim` command bench |
+| `tunref/benchpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
+| `signoff/tunref.toml` | benches, goals and faults; it includes `signoff/tunref.limits.toml`, an equal copy of the locked limits |
+| `signoff/pending` | every figure not yet met and every part not yet built, with its reason |
+| `tests/` | pytest of the trim search (`tests/cases/`), planted faults (`tests/faults/`) |
+| `doc/review.md` | the design review's findings and the run that answers each |
+| `doc/design_review.rst` | the second review's cases |
+| `doc/design-notes.md` | design failures met, with cause and fix |
+
+## Status
+
+Built: the eight leaf cells at transistor level (schematic), the trim search, a bench for every row of the
+specification, three planted faults. Not built yet, and listed in `signoff/pending`: the drawn and extracted core
+and OTA, the model of errors and noise, the control logic, the missing-clock mode, the datasheet.

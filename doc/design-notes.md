@@ -1,0 +1,64 @@
+# TUNREF design notes
+
+Each design failure met while building TUNREF, with its cause and its fix. Figures name the bench and corner
+that made them (`signoff sim signoff/tunref.toml BENCH --corner C`, schematic, unless said otherwise).
+
+## Cells
+
+**Trim tree leakage raised VREF at 125 C.** A tree of nfet-only switches (W = 4 um) leaked 11 nA at 125 C out
+of the tap string and raised VREF by 5.8 mV. Cause: every tree node hangs on a tap through an on gate, so the
+n+ junction leakage of all tree devices is drawn from the Q2 leg, where 1 nA moves VREF by 0.3 to 0.6 mV. Fix:
+each gate pairs a small nfet with a pfet of 9 times its width; the pfet's p+ junctions leak in from the n-well at
+VDD and cancel the nfet's. VREF stays within 0.06 mV of an ideal tap from -40 to 125 C (8x left +0.17 mV).
+
+**A trim step needs a fraction of a square** (second review, case 3). About 38 ohm of the leg moves VREF by one
+1.2 mV step, less than a square of res_high_po. Fix: an 8-unit shunt RSH carries the leg current across
+TTOP-TBOT, and a 236-unit string in parallel divides its drop in whole unit segments, graded 2 to 4 units a step.
+
+**Binned fet models broke current ratios.** A W = 4 copy of a W = 2 diode was off by about 8%, since the kit's
+fets are binned in W and L. Fix: every ratio is made of identical units (m= or separate instances).
+
+**Headroom of the bias mirror at ss, -40 C.** A pfet_01v8 of L = 4 needs a Vsg near 1.3 V at ss, -40 C, with no
+room left at 1.7 V over the nfet diode. Fix: pfet_01v8_lvt mirror.
+
+**Model range.** A single pfet of L = 20 lies outside the ss model's range; the bias start-up's weak pull-up is
+two L = 10 devices in series.
+
+**Floating fold nodes at chopper edges.** With break-before-make current-mode choppers in the OTA, the fold node
+floated in the dead time, charged towards VDD and kicked the output at every edge. Fix: both current choppers are
+make-before-break (each switch driven by the other phase's level), so all four conduct in the ~20 ns dead time.
+
+**Mirror mismatch left unchopped** (second review, case 2). The mirror sat after the only output chopper, so its
+mismatch was never modulated. Fix: a second chopper between the mirror drains and their cascodes, on the same
+phases; the two mirror devices exchange branches every half period.
+
+**Chopper frozen during start-up** (second review, case 1). A plan that held the chopper while NT was high would
+settle a part with a 10 mV offset about 116 mV low. Fix: NT holds only the notch switches closed; the chopper
+runs from the first clock edge. The `startup` bench runs the product and two copies with a 3-sigma offset of each
+sign inside the choppers.
+
+## Loop and benches
+
+**Notch settling set every bench's length.** With Cs = 8 pF and Ch = 35 pF (51 pF in all) the loop settled by e
+only every ~31 us, and every bench needed 300 to 500 us of transient. Fix: Cs halved to 4 pF, Ch to 17.5 pF
+(2Cs + Ch = 25.5 pF): f_u ~10 kHz, settling by e every ~15 us; VREF is within 0.06 mV of its final value at
+120 us, and its final value moved by +20 uV (1.25171 V against 1.25169 V, `idd` deck at tt). Phase margin
+(`loop`, tt): 88.5 degrees; the sampled loop's roots 0.50 and -0.37 (R1, `tunref/zloop.py`).
+
+**Time step.** `tran 20n` made a 300 us run take minutes. Runs at 250 ns, 500 ns and 1 us maximum step gave
+the same figures as a 50 ns run at tt (idd 24.803 uA, VREF 1.25168 V) in about 45 to 50 s each; the decks and
+the trim search use 250 ns.
+
+**A window that ended at the transient's stop.** The ripple window's last period ended exactly at the `tran`
+stop time, so the last interpolation point lay on the edge and the post script refused it. Fix: stop times
+5 us past the last window.
+
+**The ladder bench found the bandgap's second solution.** An operating-point sweep of the 64 codes with an
+ideal amplifier (op, then alterparam/alter for each code) gave VREF = 0.415 V, the other solution of the
+ideal-amplifier bandgap; `.nodeset` did not hold the live one, and `%` is not an operator in `let`. Fix: a
+transient servo (a transconductor into 10 pF, started at 1.25 V) and the code bits as B-sources of time, one
+code every 2 us.
+
+**Noise deck aborted.** `.noise` needs an AC magnitude on its input source; without `ac 1` on VSUP the run
+stopped ("ac input not found") and no spectrum existed. The spectral plot is not the current one after `noise`
+(the integrated-noise plot is), so the deck names it with `setplot`. Fix in `benches/noise.sp`.

@@ -1,0 +1,48 @@
+# TUNREF review table
+
+One line for each finding of the plan's design review (R1 to R13) and of the second review of the plan, with the
+test or run in this project that answers it, or the issue that will. Figures name their run:
+`signoff sim signoff/tunref.toml BENCH --corner C` on the schematic, unless said otherwise; "CI" is the
+`signoff run signoff/tunref.toml` of `make test`.
+
+| id | answer in the design | test or run | result |
+|---|---|---|---|
+| R1 | Hold capacitor Ch (17.5 pF) at VG; each Cs (4 pF) integrates one period, then joins Ch: one loop state | `tunref/zloop.py` (both roots of the sampled loop, called by the `loop` bench's post script); `step` bench prints the alternating part of successive period averages | `loop` tt: roots 0.50 and -0.37, both inside the unit circle; `step` tt: alternating part 0.060 mV after a 1 mV step (VREF change 12.0 mV), slow root 0.41 |
+| R2 | NT closes all notch switches while the start-up acts and until a notch edge after it falls | `startup` bench, all nodes from 0 (uic), no .ic on VG or the capacitors | `startup` tt: 50.4 us against 200 us; every corner in CI |
+| R3 | Missing-clock detector in the clock generator | not built: open, issue of the corners step (pending row `tunref-missing-clock`) | open |
+| R4 | Start-up budgeted at ss_cold; the continuous NT loop during start-up | `startup` at ss_cold and ff_hot | open, issue of the corners step; figures in CI |
+| R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | see below |
+| R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (gain within 6 dB of its peak) | table below |
+| R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
+| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `bias_startup_removed` (a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; fault in CI |
+| R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
+| R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` against the goal; `ripple` at every corner | `ripple` tt: 0.0082 mV peak to peak |
+| R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | `ripple` tt: 0.0082 mV |
+| R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | see below |
+| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 465 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | see the README |
+
+## R6: VG window (bench `vgwin`)
+
+The OTA's output range is the span of output voltage around VG over which its output resistance stays at or
+above 0.5 Gohm (DC gain at least 80 dB with its ~20 uS of gm), from a 1 ms ramp of the OTA's output with the loop
+opened at VG (`signoff sim signoff/tunref.toml vgwin --corner C`, schematic, code 32).
+
+| corner | VG (V) | OTA output range (V) | margin below (mV) | margin above (mV) | output conductance at VG (nS) |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 0.653 | 0.520 to 1.070 | 133 | 417 | 0.29 |
+| ss_cold (1.7 V, -40 C) | 0.497 | 0.397 to 1.143 | 101 | 646 | -0.02 |
+| ff_hot (1.9 V, 125 C) | 0.817 | 0.792 to 0.897 | 26 | 80 | 1.59 |
+
+VG lies inside the range at all three corners. At ff_hot the range is narrow: at 125 C the lvt input pair's and
+the lvt cascodes' output resistance limit the fold side, and the OTA's gain at VG is about 83 dB against the
+90 dB it aims at (noted in `tunref_ota`); VG then has 26 mV to the range's lower edge. The corners step
+(mismatch and temperature at the corners) has to widen it.
+
+## R12: ladder linearity (bench `ladder`, tt)
+
+`signoff sim signoff/tunref.toml ladder --corner tt`: the core and the trim cell with an ideal amplifier, one code
+every 10 us, VREF read at 0.9 of each code's time (settled to 0.016 mV). VREF runs from 1.2131 V (code 0) through
+1.2515 V (code 32) to 1.2890 V (code 63); the least-squares step is 1.2021 mV, the largest deviation from that
+line 0.197 LSB (against the +-0.25 LSB grading aim) and the largest step error 0.362 LSB.
+
+## R5: offset at the ends of the trim range (bench `offset`, ss_cold)
