@@ -10,8 +10,9 @@
 * Sizes: minimum (W 0.42, L 0.15) except the output drivers, the delays (two-phase gap ~5 ns, dead time
 * ~20 ns) and the weak latch keepers, to keep the switched capacitance and crowbar small: 0.12 uA at tt
 * unloaded, 0.17 uA with 320 fF of switch gates; 1.5 uA at ff, 125 C is subthreshold leakage.
-* Benches: give the transient a max step (20 ns was checked); very coarse steps across a CLK edge can
-* flip a latch numerically (see the design notes).
+* Benches: simulate with Gear integration (signoff/tunref.toml, [spice]): under the trapezoidal rule a latch
+* node behind an off gate jumped in one step at a CLK edge in a mismatch sample, and C missed a toggle
+* (design notes, "Trapezoidal ringing").
 .subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS
 * clock buffer and two-phase non-overlapping clock: f1 high while CLK low, f2 high while CLK high,
 * with a ~5 ns gap between them (slow f1d/f2d) (skew-proof master-slave flip-flops)

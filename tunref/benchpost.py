@@ -358,8 +358,44 @@ def ladder(a):
     print("ladder_dnl_lsb = %.3f" % dnl)
 
 
+
+def bow(a):
+    """Design review R9: the bow of VREF(T) at code 32 with an ideal amplifier, its peak, and VREF(27 C) less the
+    bow's centre (max + min) / 2, the trim target's offset. Reads the deck's `bow_point T VEND VEARLIER` lines."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    pts = []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("bow_point"):
+                _, tc, vend, vmid = line.split()
+                pts.append((float(tc), float(vend), float(vmid)))
+    temps = [p[0] for p in pts]
+    if len(pts) != 34 or temps[0] != -40 or temps[-1] != 125:
+        raise BenchFailure("expected VREF every 5 C from -40 to 125 C, got %d points" % len(pts))
+    for tc, vend, vmid in pts:
+        if not abs(vend - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
+            raise BenchFailure("reference dead or off its live solution at %g C: VREF %.4f V" % (tc, vend))
+        if abs(vend - vmid) > 2e-5:
+            raise BenchFailure("VREF not settled at %g C: %.3f mV over the last 2 us" % (tc, (vend - vmid) * 1e3))
+    v = [p[1] for p in pts]
+    k = max(range(len(v)), key=lambda j: v[j])
+    vmax, tpk = v[k], temps[k]
+    if 0 < k < len(v) - 1:
+        # parabola through the peak and its neighbours
+        y0, y1, y2 = v[k - 1], v[k], v[k + 1]
+        d = (y0 - 2 * y1 + y2)
+        if d < 0:
+            x = 0.5 * (y0 - y2) / d
+            vmax, tpk = y1 - 0.25 * (y0 - y2) * x, temps[k] + 5.0 * x
+    vmin = min(v)
+    v27 = _interp(temps, v, 27.0)
+    print("bow_mv = %.3f" % ((vmax - vmin) * 1e3))
+    print("bow_peak_c = %.1f" % tpk)
+    print("bow_vref_27c_v = %.6f" % v27)
+    print("bow_27c_above_centre_mv = %.3f" % ((v27 - 0.5 * (vmax + vmin)) * 1e3))
+
 BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup, "step": step,
-           "loop": loop, "noise": noise, "ladder": ladder, "vgwin": vgwin}
+           "loop": loop, "noise": noise, "ladder": ladder, "vgwin": vgwin, "bow": bow}
 
 
 def main(argv=None):

@@ -41,11 +41,12 @@ VREF_NOM_V = 1.250           # V, the specification's output
 
 # The bow's 27 C offset (review R9). The pnp's XTI = 5 leaves VREF(T) a bow even at its best PTAT setting, so a
 # trim to exactly 1.250 V at 27 C would leave the whole curve low. Derivation, from the core with an ideal
-# amplifier forcing SA = SB (scratch bench core_ideal.sp: tunref_core + tunref_trim at code 32, VREF at every
-# 1 C from -40 to 125 C): the bow is 4.06 mV at tt (4.05 at ss_cold, 4.09 at ff_hot), peaking at 39 C, and
-# VREF(27 C) lies 1.95 mV (1.94, 1.95) above the bow's centre (max + min) / 2. Trimming VREF(27 C) to
-# 1.250 V + 1.95 mV puts that centre on 1.250 V, so the curvature error is +-2.0 mV at every corner.
-TRIM_OFFSET_V = 1.95e-3
+# amplifier forcing SA = SB (bench bow: tunref_core + tunref_trim at code 32, VREF every 5 C from -40 to 125 C,
+# `signoff sim signoff/tunref.toml bow --corner C`): the bow is 4.06 mV at tt (4.05 at ss_cold, 4.09 at ff_hot),
+# peaking at 39.2 C, and VREF(27 C) lies 1.938 mV (1.939, 1.943) above the bow's centre (max + min) / 2.
+# Trimming VREF(27 C) to 1.250 V + 1.94 mV puts that centre on 1.250 V, so the curvature error is +-2.0 mV at
+# every corner.
+TRIM_OFFSET_V = 1.94e-3
 
 TARGET_V = VREF_NOM_V + TRIM_OFFSET_V
 STEP_NOM_V = 1.2e-3          # V a code, the ladder's design step (1.2015 mV at tt, 1.196 ss_cold, 1.213 ff_hot)

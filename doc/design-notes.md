@@ -45,6 +45,15 @@ only every ~31 us, and every bench needed 300 to 500 us of transient. Fix: Cs ha
 120 us, and its final value moved by +20 uV (1.25171 V against 1.25169 V, `idd` deck at tt). Phase margin
 (`loop`, tt): 88.5 degrees; the sampled loop's roots 0.50 and -0.37 (R1, `tunref/zloop.py`).
 
+**Trapezoidal ringing flipped the clock generator's latches.** With mismatch, 19 of the 20 trim runs at tt
+failed their settling check (two 4-period windows 0.6 mV apart). Cause: at one CLK rising edge the first
+0.67 ns step after the breakpoint moved the chop flip-flop's master and slave nodes (the slave behind an off
+gate) half-way to the rail, so C toggled twice, the chopper held one state for 10 us, the next notch window held
+half a period of the chopped offset, and VREF stepped by 2 mV at the swap (sample 1: at 170 us of the code-16
+reading). A 50 ns maximum step made it worse; `reltol=1e-4` still left one glitch and ran 2.7 times slower.
+Fix: Gear integration for every simulation (`[spice] options = "method=gear"`); the same run then shows no
+missed toggle and VREF settles to 10 uV.
+
 **Time step.** `tran 20n` made a 300 us run take minutes. Runs at 250 ns, 500 ns and 1 us maximum step gave
 the same figures as a 50 ns run at tt (idd 24.803 uA, VREF 1.25168 V) in about 45 to 50 s each; the decks and
 the trim search use 250 ns.
@@ -53,12 +62,41 @@ the trim search use 250 ns.
 stop time, so the last interpolation point lay on the edge and the post script refused it. Fix: stop times
 5 us past the last window.
 
-**The ladder bench found the bandgap's second solution.** An operating-point sweep of the 64 codes with an
-ideal amplifier (op, then alterparam/alter for each code) gave VREF = 0.415 V, the other solution of the
-ideal-amplifier bandgap; `.nodeset` did not hold the live one, and `%` is not an operator in `let`. Fix: a
-transient servo (a transconductor into 10 pF, started at 1.25 V) and the code bits as B-sources of time, one
-code every 2 us.
+**The ladder bench found the bandgap's second solution, then ran away, then read too early.** An
+operating-point sweep of the 64 codes with an ideal amplifier (op, then alterparam/alter for each code) gave
+VREF = 0.415 V, the other solution of the ideal-amplifier bandgap; `.nodeset` did not hold the live one, and `%`
+is not an operator in `let`. A transient servo came next, each with its own fault:
+- started from all nodes at 0 (uic), the core's nodes jumped and the ideal servo drove VREF to -1000 V in
+  0.2 us (the loop's sign is negative feedback only near the live solution); 6 us of transient took over 5
+  minutes. Fix: `.ic` on the servo's node without uic, so the transient starts from the operating point with
+  VREF held at 1.25 V.
+- a transconductor straight into VREF is proportional: VREF's load (the core's 6 uA) needs 6 mV of SA - SB,
+  and VREF sat at 1.14 V. Fix: a true integrator (1 mS into 10 pF) and a buffer to VREF.
+- read at 0.9 of a 2 us code, VREF still moved by up to 3 mV between 0.5 and 0.9 of the code: the servo
+  settles by e in about 1 us, not 0.12 us, since SA - SB moves by only a small fraction of VREF. A faster
+  servo (4 mS and more) rang with the trim tree's own poles and crawled. Fix: 10 us a code; the post script
+  fails the run if the readings at 0.7 and 0.9 of a code differ by more than 0.02 mV (0.016 mV at tt).
+- code bits as B-sources with `floor(time/...)` had zero-time edges; pulse sources with 10 ns edges give the
+  transient its breakpoints.
 
 **Noise deck aborted.** `.noise` needs an AC magnitude on its input source; without `ac 1` on VSUP the run
 stopped ("ac input not found") and no spectrum existed. The spectral plot is not the current one after `noise`
 (the integrated-noise plot is), so the deck names it with `setplot`. Fix in `benches/noise.sp`.
+
+**The VG window's DC sweep fell back to gmin stepping at every point.** Sweeping the OTA's forced output with
+`dc` took over 10 minutes at tt. Fix: a 1 ms transient ramp of the same source (a quasi-static sweep); the
+notch capacitors' C dV/dt current is constant and leaves dI/dV alone. The first figure of merit, the output
+resistance within 6 dB of its peak, was ruled by the numerical ripple of tiny current differences near the
+top of the gain (where dI/dV crosses zero); the range is now where the output resistance stays at or above
+0.5 Gohm (80 dB with the OTA's gm), which the conductance shows without dividing by zero.
+
+**A planted dead-reference fault that did not kill the reference.** Removing the bias cell's start-up injector
+(its nfet from PB to NB) left the reference starting anyway (`idd` at tt, 24.80 uA): leakage and the loop's own
+kick bring the beta multiplier up. The fault now turns off the IBP sink, so the output follower gets no bias:
+VREF stays at 0.3 mV and the `idd` bench reports the reference dead.
+
+**Noise.** The frozen-chopper `.noise` gives 1.94 uV/rtHz at 1 kHz at tt, of which 1.23 uV/rtHz is the
+flicker noise of the OTA and input chopper (moved to 100 kHz by chopping) and 0.22 uV/rtHz the flicker of other
+MOS devices; ngspice reports no share for the resistors and pnps, whose noise makes most of the rest. Less the
+chopped flicker, 1.50 uV/rtHz against the 1 uV/rtHz stretch row (`noise` at tt). Not yet worked on: the core's
+resistors and pnps are the next place to look (their currents and the resistor values), in the model step.
