@@ -9,8 +9,10 @@
 .param b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
-* CLK: a 0/1 square at f_clk, 2 ns edges, scaled by the supply so that it follows VDD during the ramp.
-vclkn clkn 0 pulse(0 1 {0.5/f_clk} 2n 2n {0.5/f_clk-2n} {1/f_clk})
+* CLK: a 0/1 square at f_clk, 0.2 ns edges (a logic clock; with 2 ns edges the first time step inside an edge
+* was long enough for ngspice to flip a clock-generator latch numerically: design notes), scaled by the supply
+* so that it follows VDD during the ramp.
+vclkn clkn 0 pulse(0 1 {0.5/f_clk} 0.2n 0.2n {0.5/f_clk-0.2n} {1/f_clk})
 bclk clk 0 v=v(vdd)*v(clkn)
 bt0 t0 0 v=v(vdd)*{b0}
 bt1 t1 0 v=v(vdd)*{b1}

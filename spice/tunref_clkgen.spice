@@ -10,9 +10,9 @@
 * Sizes: minimum (W 0.42, L 0.15) except the output drivers, the delays (two-phase gap ~5 ns, dead time
 * ~20 ns) and the weak latch keepers, to keep the switched capacitance and crowbar small: 0.12 uA at tt
 * unloaded, 0.17 uA with 320 fF of switch gates; 1.5 uA at ff, 125 C is subthreshold leakage.
-* Benches: simulate with Gear integration (signoff/tunref.toml, [spice]): under the trapezoidal rule a latch
-* node behind an off gate jumped in one step at a CLK edge in a mismatch sample, and C missed a toggle
-* (design notes, "Trapezoidal ringing").
+* Benches: CLK with 0.2 ns edges and Gear integration. With 2 ns edges, in some mismatch samples the first
+* time step inside a CLK edge (~0.7 ns) let ngspice settle a latch in its other state (nodes behind off gates
+* jumped in that one step), and C missed a toggle (design notes, "A latch flipped numerically").
 .subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS
 * clock buffer and two-phase non-overlapping clock: f1 high while CLK low, f2 high while CLK high,
 * with a ~5 ns gap between them (slow f1d/f2d) (skew-proof master-slave flip-flops)

@@ -64,7 +64,7 @@ WINDOW_PERIODS = 4           # chopping periods in each averaging window (40 us 
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given
 INNER_TEMPS_C = (0.0, 40.0, 85.0)   # besides t_min, t_trim and t_max
-TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 2 ns edges are breakpoints
+TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
 NGSPICE = "ngspice"
 
 
@@ -237,8 +237,8 @@ class Bench:
             "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref",
             "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",
             "vvdd VDD 0 pwl(0 0 %.6g %.6g)" % (self.t_ramp, self.vdd),
-            "* bench clock 0..VDD, 2 ns edges, from the end of the ramp",
-            "vclk CLK 0 pulse(0 %.6g %.6g 2n 2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 2e-9, 2 * half),
+            "* bench clock 0..VDD, 0.2 ns edges (see benches/fixture.inc), from the end of the ramp",
+            "vclk CLK 0 pulse(0 %.6g %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 0.2e-9, 2 * half),
         ]
         for k, b in enumerate(bits):
             lines.append("vt%d T%d 0 %.6g" % (k, k, self.vdd if b else 0.0))

@@ -45,14 +45,19 @@ only every ~31 us, and every bench needed 300 to 500 us of transient. Fix: Cs ha
 120 us, and its final value moved by +20 uV (1.25171 V against 1.25169 V, `idd` deck at tt). Phase margin
 (`loop`, tt): 88.5 degrees; the sampled loop's roots 0.50 and -0.37 (R1, `tunref/zloop.py`).
 
-**Trapezoidal ringing flipped the clock generator's latches.** With mismatch, 19 of the 20 trim runs at tt
-failed their settling check (two 4-period windows 0.6 mV apart). Cause: at one CLK rising edge the first
-0.67 ns step after the breakpoint moved the chop flip-flop's master and slave nodes (the slave behind an off
-gate) half-way to the rail, so C toggled twice, the chopper held one state for 10 us, the next notch window held
-half a period of the chopped offset, and VREF stepped by 2 mV at the swap (sample 1: at 170 us of the code-16
-reading). A 50 ns maximum step made it worse; `reltol=1e-4` still left one glitch and ran 2.7 times slower.
-Fix: Gear integration for every simulation (`[spice] options = "method=gear"`); the same run then shows no
-missed toggle and VREF settles to 10 uV.
+**A latch flipped numerically at a CLK edge.** With mismatch, 19 of the 20 trim runs at tt failed their
+settling check (two 4-period windows 0.3 to 1 mV apart). Cause: at one CLK rising edge the first ~0.7 ns time
+step inside the 2 ns edge moved the chop flip-flop's master and slave nodes (the slave behind an off gate), and
+even PH1, by volts while CLK had only reached 0.6 V: the nodes' own time constants are picoseconds, so in so long
+a step the latch is a bistable DC problem and Newton settled it in its other state. C toggled twice, the chopper
+held one state for 10 us, the next notch window held half a period of the chopped offset, and VREF stepped by
+about 2 mV at the swap (tt sample 1 at 170 us of the code-16 reading; sample 12 at 150 us). Attempts, each on the
+same reading: (1) Gear integration instead of the trapezoidal rule: fewer such edges, not none (CI's trim runs
+still failed); (2) a 50 ns maximum step: still flipped; `reltol=1e-4`: still one flip, 2.7 times slower; (3)
+`trtol=1`: no flip, 1.65 times slower; (4) CLK edges of 0.2 ns in the benches, with Gear: no flip, no slower.
+Fix: (4). The circuit's own behaviour did not change (the flip appears and goes with simulator settings, at
+random edges), so it is put down to the simulation; the missing-clock and slow-edge cases of the clock generator
+stay with the corners step.
 
 **Time step.** `tran 20n` made a 300 us run take minutes. Runs at 250 ns, 500 ns and 1 us maximum step gave
 the same figures as a 50 ns run at tt (idd 24.803 uA, VREF 1.25168 V) in about 45 to 50 s each; the decks and

@@ -11,14 +11,14 @@ test or run in this project that answers it, or the issue that will. Figures nam
 | R2 | NT closes all notch switches while the start-up acts and until a notch edge after it falls | `startup` bench, all nodes from 0 (uic), no .ic on VG or the capacitors | `startup` tt: 50.4 us against 200 us; every corner in CI |
 | R3 | Missing-clock detector in the clock generator | not built: open, issue of the corners step (pending row `tunref-missing-clock`) | open |
 | R4 | Start-up budgeted at ss_cold; the continuous NT loop during start-up | `startup` at ss_cold and ff_hot | open, issue of the corners step; figures in CI |
-| R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | see below |
-| R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (gain within 6 dB of its peak) | table below |
+| R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
+| R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
 | R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
 | R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `bias_startup_removed` (a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; fault in CI |
-| R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
+| R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `bow` bench (the derivation: bow 4.06 mV at tt, peak 39.2 C, VREF(27 C) 1.94 mV above the centre at all three corners); `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
 | R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` against the goal; `ripple` at every corner | `ripple` tt: 0.0082 mV peak to peak |
 | R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | `ripple` tt: 0.0082 mV |
-| R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | see below |
+| R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
 | R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 465 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | see the README |
 
 ## R6: VG window (bench `vgwin`)
@@ -46,3 +46,15 @@ every 10 us, VREF read at 0.9 of each code's time (settled to 0.016 mV). VREF ru
 line 0.197 LSB (against the +-0.25 LSB grading aim) and the largest step error 0.362 LSB.
 
 ## R5: offset at the ends of the trim range (bench `offset`, ss_cold)
+
+`signoff sim signoff/tunref.toml offset --corner ss_cold --at code=0,32,63 --samples 0` (schematic, no mismatch
+sample, trapezoidal integration: run before the change to Gear):
+
+| code | residual offset (uV) | with a 10 mV offset inside the choppers (uV) |
+|---|---|---|
+| 0 | 19.3 | 32.9 |
+| 32 | 15.6 | 16.8 |
+| 63 | 12.4 | 17.9 |
+
+All below the 60 uV row at the corner where the tree's switches are slowest; the residual grows towards code 0,
+where SB's tap sits lowest in the string.
