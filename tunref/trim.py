@@ -59,11 +59,12 @@ PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them
 # start-up cell brings the reference up, so no .ic can hide a dead state. VREF is the mean over the last
 # WINDOW_PERIODS whole chopping periods; the window before it must agree within SETTLED_TOL_V, else the loop has
 # not settled and the run fails (raise SETTLE_S rather than loosen the tolerance).
-SETTLE_S = 150e-6            # after the ramp: start-up (~80 us) and settling (by e every ~15 us at tt)
+SETTLE_S = 100e-6            # after the ramp: start-up (~50 us) and settling (by e every ~15 us at tt)
 WINDOW_PERIODS = 4           # chopping periods in each averaging window (40 us at 100 kHz)
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given
 INNER_TEMPS_C = (0.0, 40.0, 85.0)   # besides t_min, t_trim and t_max
+GUARD_DELAYS_S = (0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9)   # breakpoints after each CLK edge: short steps there
 TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
 NGSPICE = "ngspice"
 
@@ -217,6 +218,8 @@ class Bench:
         self.t_chop = 2.0 / self.f_clk          # the chopper runs at half the bench clock
         # the windows end a quarter period off the clock's edges, so no chopper edge sits on a window's end
         self.t_stop = self.t_ramp + SETTLE_S + (2 * WINDOW_PERIODS + 0.25) * self.t_chop
+        # the transient runs an eighth of a period past the last window, so no window edge sits on its last point
+        self.t_sim = self.t_stop + 0.125 * self.t_chop
         self.cache = {}
 
     def temps(self):
@@ -239,7 +242,12 @@ class Bench:
             "vvdd VDD 0 pwl(0 0 %.6g %.6g)" % (self.t_ramp, self.vdd),
             "* bench clock 0..VDD, 0.2 ns edges (see benches/fixture.inc), from the end of the ramp",
             "vclk CLK 0 pulse(0 %.6g %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 0.2e-9, 2 * half),
+            "* time-step guards: breakpoints 0.5 to 16 ns after every CLK edge (see benches/fixture.inc)",
         ]
+        for k, d in enumerate(GUARD_DELAYS_S):
+            lines.append("vbk%d bk%d 0 pulse(0 1 %.6g 0.1n 0.1n %.6g %.6g)" % (k, k, self.t_ramp + d, half - 0.1e-9,
+                                                                          2 * half))
+            lines.append("rbk%d bk%d 0 1meg" % (k, k))
         for k, b in enumerate(bits):
             lines.append("vt%d T%d 0 %.6g" % (k, k, self.vdd if b else 0.0))
         lines += [
@@ -250,7 +258,7 @@ class Bench:
             "set wr_vecnames",
             "option temp=%g" % temp_c,
             "save v(vref) v(xdut.ph1)",
-            "tran %.6g %.6g uic" % (TRAN_STEP_S, self.t_stop),
+            "tran %.6g %.6g uic" % (TRAN_STEP_S, self.t_sim),
             "wrdata %s v(vref) v(xdut.ph1)" % (self.workdir / (name + ".dat")),
             ".endc",
             ".end",
@@ -288,8 +296,8 @@ class Bench:
             raise SimError("%s: waveform %s not written" % (dat_path.name, e))
         except BenchFailure as e:
             raise SimError(str(e))
-        if t[-1] < self.t_stop * (1 - 1e-6):
-            raise SimError("%s: the transient stopped at %.3g s of %.3g s" % (deck_path.name, t[-1], self.t_stop))
+        if t[-1] < self.t_sim * (1 - 1e-6):
+            raise SimError("%s: the transient stopped at %.3g s of %.3g s" % (deck_path.name, t[-1], self.t_sim))
         t_last = self.t_stop - WINDOW_PERIODS * self.t_chop
         t_prev = t_last - WINDOW_PERIODS * self.t_chop
         try:
