@@ -59,7 +59,7 @@ PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them
 # start-up cell brings the reference up, so no .ic can hide a dead state. VREF is the mean over the last
 # WINDOW_PERIODS whole chopping periods; the window before it must agree within SETTLED_TOL_V, else the loop has
 # not settled and the run fails (raise SETTLE_S rather than loosen the tolerance).
-SETTLE_S = 100e-6            # after the ramp: start-up (~50 us) and settling (by e every ~15 us at tt)
+SETTLE_S = 150e-6            # after the ramp: start-up (~50 us) and settling (by e every ~15 us at tt)
 WINDOW_PERIODS = 4           # chopping periods in each averaging window (40 us at 100 kHz)
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given

@@ -46,18 +46,28 @@ only every ~31 us, and every bench needed 300 to 500 us of transient. Fix: Cs ha
 (`loop`, tt): 88.5 degrees; the sampled loop's roots 0.50 and -0.37 (R1, `tunref/zloop.py`).
 
 **A latch flipped numerically at a CLK edge.** With mismatch, 19 of the 20 trim runs at tt failed their
-settling check (two 4-period windows 0.3 to 1 mV apart). Cause: at one CLK rising edge the first ~0.7 ns time
-step inside the 2 ns edge moved the chop flip-flop's master and slave nodes (the slave behind an off gate), and
-even PH1, by volts while CLK had only reached 0.6 V: the nodes' own time constants are picoseconds, so in so long
-a step the latch is a bistable DC problem and Newton settled it in its other state. C toggled twice, the chopper
-held one state for 10 us, the next notch window held half a period of the chopped offset, and VREF stepped by
-about 2 mV at the swap (tt sample 1 at 170 us of the code-16 reading; sample 12 at 150 us). Attempts, each on the
-same reading: (1) Gear integration instead of the trapezoidal rule: fewer such edges, not none (CI's trim runs
-still failed); (2) a 50 ns maximum step: still flipped; `reltol=1e-4`: still one flip, 2.7 times slower; (3)
-`trtol=1`: no flip, 1.65 times slower; (4) CLK edges of 0.2 ns in the benches, with Gear: no flip, no slower.
-Fix: (4). The circuit's own behaviour did not change (the flip appears and goes with simulator settings, at
-random edges), so it is put down to the simulation; the missing-clock and slow-edge cases of the clock generator
-stay with the corners step.
+settling check (two 4-period windows 0.3 to 1 mV apart). Cause: at one CLK rising edge a single time step of
+about a nanosecond moved the chop flip-flop's master and slave nodes (the slave behind an off gate), and even
+PH1, by volts: the latch nodes' own time constants are picoseconds, so over so long a step the latch is a
+bistable DC problem and Newton may settle it in its other state. C toggled twice, the chopper held one state for
+10 us, the next notch window held half a period of the chopped offset, and VREF stepped by about 2 mV at the swap
+(tt sample 1 at 170 us of the code-16 reading; sample 12 at 150 us). Attempts, each on the failing readings:
+1. Gear integration instead of the trapezoidal rule (`[spice] options = "method=gear"`): fewer such edges, not
+   none (a CI run's trim samples still failed). A 50 ns maximum step still flipped; `reltol=1e-4` still flipped
+   once and ran 2.7 times slower; `trtol=1` did not flip but ran 1.65 times slower.
+2. CLK edges of 0.2 ns instead of 2 ns (the flip had come in the first step inside the 2 ns edge): sample 12
+   clean, but the next CI run still failed 4 of the first 12 samples, now with the flip about 1 ns after the
+   edge (samples 3, 5, 7, 10).
+3. Time-step guards: bench-only pulse sources whose corners put breakpoints 0.5, 1, 2, 4, 8 and 16 ns after
+   every CLK edge, so that ngspice steps finely while the clock generator switches (ngspice limits the step
+   after a breakpoint to a tenth of the distance to the next one). Samples 7 and 10 clean; about 1.5 to 1.8
+   times the time points and run time.
+Fix: all three (Gear, 0.2 ns edges, guards) in every transient bench and the trim search. To pay for the guards
+the trim readings were first let settle only 100 us after the ramp: 4 of the first 18 mismatch samples then
+failed the settling check by a hair (the last two windows 0.10 to 0.12 mV apart, at 125 C or code 48), so the
+readings settle 150 us again.
+The flip comes and goes with simulator settings at random edges, so it is put down to the simulation, not the
+circuit; the clock generator's behaviour with slow or missing clock edges stays with the corners step.
 
 **Time step.** `tran 20n` made a 300 us run take minutes. Runs at 250 ns, 500 ns and 1 us maximum step gave
 the same figures as a 50 ns run at tt (idd 24.803 uA, VREF 1.25168 V) in about 45 to 50 s each; the decks and
