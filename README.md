@@ -35,7 +35,32 @@ drawn core, the model, the control logic and the datasheet come later (see Statu
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/tunref.toml BENCH --corner C [--samples 0]` on the schematic netlists, each
+cell naming its run: [a] this release's bench settings (Gear integration, 0.2 ns clock edges, time-step guards
+after each clock edge); [b] earlier runs of the same benches with the trapezoidal rule and 2 ns clock edges;
+[c] the trim runs of the CI run of commit ea91703 (16 of the 20 mismatch samples had finished when this was
+written); [d] small-signal runs (`loop`: operating points and .ac; `noise`: .noise), which no transient setting
+touches; [e] Gear integration and 0.2 ns clock edges, before the guards. CI (`make test` on a clean clone of commit ea91703, started 07:16 UTC) was still running when this table was
+written; `make test` prints the wall time of `signoff run` on its last line but one.
+
+| row | limit | tt | ss_cold | ff_hot | tt, mismatch samples |
+|---|---|---|---|---|---|
+| accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.185 % [b] | 0.154 % [a] | 0.208 % [a] | 0.171 to 0.392 % (16 samples) [c] |
+| residual offset, chopped | <= 60 uV | - | 23.0 uV [a] | 20.6 uV [a] | 1.0 to 39.9 uV (30 samples) [b] |
+| ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0082 mV [b] | 0.0068 mV [a] | 0.0081 mV [a] | - |
+| line, 1.7 to 1.9 V | <= 1 mV | 0.038 mV [b] | 0.031 mV [a] | **2.10 mV, unmet** [a] | - |
+| start-up, 0.5 % (with +-10 mV offsets inside the choppers) | <= 200 us | 50.4 us [b] | 54.9 us [a] | 40.3 us [a] | - |
+| phase margin, frozen states | >= 55 deg | 88.5 deg [d] | 88.9 deg [d] | 88.3 deg [d] | - |
+| overshoot, 1 mV step | <= 10 % | 0.031 % [b] | 0.010 % [a] | 0.023 % [a] | - |
+| supply current | <= 60 uA (tt) | 24.80 uA [e] | - | - | - |
+| noise at 1 kHz, estimate (stretch) | <= 1 uV/rtHz | 1.50 uV/rtHz, unmet [d] | - | - | - |
+| drift, box method (stretch) | <= 20 ppm/C | 19.8 ppm/C [b] | 18.1 ppm/C [a] | 21.2 ppm/C, unmet [a] | - |
+
+Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high); ff_hot (ff, 1.9 V, 125 C,
+low). Unmet: the `line` row at ff_hot (pending, with its reason, in `signoff/pending`); the stretch rows `noise`
+(an estimate from the frozen-chopper `.noise`, the chopped devices' flicker taken out) and `drift` gate nothing.
+The review tables in `doc/review.md` hold the runs that answer the design review (loop roots, VG window, ladder
+linearity, the bow of VREF(T) behind the trim target).
 
 ## Set-up and test
 
@@ -73,5 +98,10 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 ## Status
 
 Built: the eight leaf cells at transistor level (schematic), the trim search, a bench for every row of the
-specification, three planted faults. Not built yet, and listed in `signoff/pending`: the drawn and extracted core
-and OTA, the model of errors and noise, the control logic, the missing-clock mode, the datasheet.
+specification, benches for the design review (`ladder`, `vgwin`, `bow`), three planted faults. Unmet: the `line`
+row at ff_hot. Not built yet, and listed in `signoff/pending`: the drawn and extracted core and OTA, the model of
+errors and noise, the control logic, the missing-clock mode, the datasheet.
+
+The benches simulate with Gear integration, 0.2 ns clock edges and breakpoints in the first 16 ns after each
+clock edge: without them ngspice flipped a clock-generator latch at random edges in mismatch samples
+(`doc/design-notes.md`).

@@ -2,22 +2,25 @@
 
 One line for each finding of the plan's design review (R1 to R13) and of the second review of the plan, with the
 test or run in this project that answers it, or the issue that will. Figures name their run:
-`signoff sim signoff/tunref.toml BENCH --corner C` on the schematic, unless said otherwise; "CI" is the
-`signoff run signoff/tunref.toml` of `make test`.
+`signoff sim signoff/tunref.toml BENCH --corner C [--samples 0]` on the schematic, unless said otherwise; "CI" is
+the `signoff run signoff/tunref.toml` of `make test`. The transient figures at ss_cold and ff_hot (R1, R2, R4,
+R10, R11) come from runs with the final bench settings (Gear, 0.2 ns clock edges, time-step guards); those at tt
+in R1, R2, R10 and R11 come from runs before those settings (trapezoidal rule, 2 ns edges); the benches without
+a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 
 | id | answer in the design | test or run | result |
 |---|---|---|---|
-| R1 | Hold capacitor Ch (17.5 pF) at VG; each Cs (4 pF) integrates one period, then joins Ch: one loop state | `tunref/zloop.py` (both roots of the sampled loop, called by the `loop` bench's post script); `step` bench prints the alternating part of successive period averages | `loop` tt: roots 0.50 and -0.37, both inside the unit circle; `step` tt: alternating part 0.060 mV after a 1 mV step (VREF change 12.0 mV), slow root 0.41 |
-| R2 | NT closes all notch switches while the start-up acts and until a notch edge after it falls | `startup` bench, all nodes from 0 (uic), no .ic on VG or the capacitors | `startup` tt: 50.4 us against 200 us; every corner in CI |
+| R1 | Hold capacitor Ch (17.5 pF) at VG; each Cs (4 pF) integrates one period, then joins Ch: one loop state | `tunref/zloop.py` (both roots of the sampled loop, called by the `loop` bench's post script); `step` bench prints the alternating part of successive period averages | `loop`: slow and fast roots 0.50 / -0.37 at tt, 0.62 / -0.30 at ss_cold, 0.45 / -0.41 at ff_hot (state 1), all inside the unit circle; `step`: alternating part of successive period averages 0.060 mV at tt, 0.034 at ss_cold, 0.084 at ff_hot after a 1 mV step (VREF change 12.0 mV) |
+| R2 | NT closes all notch switches while the start-up acts and until a notch edge after it falls | `startup` bench, all nodes from 0 (uic), no .ic on VG or the capacitors | `startup` (product and +-10 mV offset copies, the latest of the three): 50.4 us at tt, 54.9 us at ss_cold, 40.3 us at ff_hot, against 200 us |
 | R3 | Missing-clock detector in the clock generator | not built: open, issue of the corners step (pending row `tunref-missing-clock`) | open |
-| R4 | Start-up budgeted at ss_cold; the continuous NT loop during start-up | `startup` at ss_cold and ff_hot | open, issue of the corners step; figures in CI |
+| R4 | Start-up budgeted at ss_cold; the continuous NT loop during start-up | `startup` at ss_cold and ff_hot | 54.9 us at ss_cold and 40.3 us at ff_hot against 200 us (margin 145 us at the worst corner); the corners step repeats it with mismatch |
 | R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
 | R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
 | R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
-| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `bias_startup_removed` (a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; fault in CI |
+| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; fault in CI |
 | R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `bow` bench (the derivation: bow 4.06 mV at tt, peak 39.2 C, VREF(27 C) 1.94 mV above the centre at all three corners); `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
-| R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` against the goal; `ripple` at every corner | `ripple` tt: 0.0082 mV peak to peak |
-| R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | `ripple` tt: 0.0082 mV |
+| R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` (against the `offset` row: the product copy itself fails); `ripple` at every corner | `ripple` with 10 mV inside the choppers: 0.0082 mV at tt, 0.0068 mV at ss_cold, 0.0081 mV at ff_hot, against 0.5 mV; `offset` with it: 16.8 to 32.9 uV at the corners (R5 table, tt samples in CI) |
+| R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.007 to 0.008 mV peak to peak at the three corners, swaps included |
 | R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
 | R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 465 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | see the README |
 
