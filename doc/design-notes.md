@@ -115,3 +115,10 @@ flicker noise of the OTA and input chopper (moved to 100 kHz by chopping) and 0.
 MOS devices; ngspice reports no share for the resistors and pnps, whose noise makes most of the rest. Less the
 chopped flicker, 1.50 uV/rtHz against the 1 uV/rtHz stretch row (`noise` at tt). Not yet worked on: the core's
 resistors and pnps are the next place to look (their currents and the resistor values), in the model step.
+
+**Line regulation at ff_hot (open).** `line` at ff_hot gives 2.10 mV between 1.7 and 1.9 V against the 1 mV row
+(VREF 1.2488 V and 1.2467 V), while tt and ss_cold give 0.04 and 0.03 mV. The frozen loop's operating points at
+ff_hot already move 1.0 mV (`signoff sim signoff/tunref.toml loop --corner ff_hot --at vdd=1.7,1.9`: 1.2476 V and
+1.2466 V), with VG 16 mV higher at 1.7 V; through the loop's 56 dB that VG shift explains only tens of microvolts.
+Suspected: junction leakage at 125 C that follows VDD (the trim tree's pfet n-wells sit at VDD and feed the Q2
+leg, where 1 nA moves VREF by 0.3 to 0.6 mV). Not yet tried; it stays pending.
