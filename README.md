@@ -35,26 +35,28 @@ drawn core, the model, the control logic and the datasheet come later (see Statu
 
 ## Results
 
-Figures from `signoff sim signoff/tunref.toml BENCH --corner C [--samples 0]` on the schematic netlists, each
-cell naming its run: [a] this release's bench settings (Gear integration, 0.2 ns clock edges, time-step guards
-after each clock edge); [b] earlier runs of the same benches with the trapezoidal rule and 2 ns clock edges;
-[c] the trim runs of the CI run of commit ea91703 (16 of the 20 mismatch samples had finished when this was
-written); [d] small-signal runs (`loop`: operating points and .ac; `noise`: .noise), which no transient setting
-touches; [e] Gear integration and 0.2 ns clock edges, before the guards. CI (`make test` on a clean clone of commit ea91703, started 07:16 UTC) was still running when this table was
-written; `make test` prints the wall time of `signoff run` on its last line but one.
+From the CI run of commit ea91703 (`make test` on a clean clone, so `signoff run signoff/tunref.toml`), schematic
+netlists, final bench settings (Gear integration, 0.2 ns clock edges, time-step guards after each clock edge);
+mismatch samples at tt. The `line` row comes from `signoff sim signoff/tunref.toml line --corner C` runs of the
+following commit's deck (CI's line deck did not use the corner's own supply, and signoff refused it), and the
+accuracy at the three nominal corners from the same CI run's trim logs (its `drift` runs). That CI run had not ended when this release was
+written: its spec check had ended OPEN after 4886 s (81 minutes; every failure on the pending list), its goals
+check ERROR (the goal's figure, since listed as pending), and its faults check was still running, 90 minutes into
+`signoff run`, against the 60 minutes that design review R13 budgets. So CI has not yet been green on a clean
+clone; the wall time of a whole `signoff run` is not known yet.
 
 | row | limit | tt | ss_cold | ff_hot | tt, mismatch samples |
 |---|---|---|---|---|---|
-| accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.185 % [b] | 0.154 % [a] | 0.208 % [a] | 0.171 to 0.392 % (16 samples) [c] |
-| residual offset, chopped | <= 60 uV | - | 23.0 uV [a] | 20.6 uV [a] | 1.0 to 39.9 uV (30 samples) [b] |
-| ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0082 mV [b] | 0.0068 mV [a] | 0.0081 mV [a] | - |
-| line, 1.7 to 1.9 V | <= 1 mV | 0.038 mV [b] | 0.031 mV [a] | **2.10 mV, unmet** [a] | - |
-| start-up, 0.5 % (with +-10 mV offsets inside the choppers) | <= 200 us | 50.4 us [b] | 54.9 us [a] | 40.3 us [a] | - |
-| phase margin, frozen states | >= 55 deg | 88.5 deg [d] | 88.9 deg [d] | 88.3 deg [d] | - |
-| overshoot, 1 mV step | <= 10 % | 0.031 % [b] | 0.010 % [a] | 0.023 % [a] | - |
-| supply current | <= 60 uA (tt) | 24.80 uA [e] | - | - | - |
-| noise at 1 kHz, estimate (stretch) | <= 1 uV/rtHz | 1.50 uV/rtHz, unmet [d] | - | - | - |
-| drift, box method (stretch) | <= 20 ppm/C | 19.8 ppm/C [b] | 18.1 ppm/C [a] | 21.2 ppm/C, unmet [a] | - |
+| accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.180 % | 0.154 % | 0.208 % | 0.171 to 0.392 % (20 samples) |
+| residual offset, chopped | <= 60 uV | - | - | - | 1.06 to 39.70 uV (30 samples) |
+| ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0037 mV | 0.0068 mV | 0.0081 mV | - |
+| line, 1.7 to 1.9 V | <= 1 mV | 0.031 mV | 0.031 mV (earlier deck) | **2.10 mV, unmet** | - |
+| start-up to 0.5 % (also with +-10 mV inside the choppers) | <= 200 us | 60.1 us | 54.9 us | 40.3 us | - |
+| phase margin, frozen chopper states | >= 55 deg | 88.5 deg | 88.9 deg | 88.3 deg | - |
+| overshoot after a 1 mV step | <= 10 % | 0.004 % | 0.010 % | 0.023 % | - |
+| supply current | <= 60 uA (tt) | 24.80 uA | - | - | - |
+| noise at 1 kHz, estimate (stretch) | <= 1 uV/rtHz | 1.50 uV/rtHz | 1.53 uV/rtHz | 1.58 uV/rtHz | - |
+| drift, box method (stretch) | <= 20 ppm/C | 19.5 ppm/C | 18.1 ppm/C | **21.2 ppm/C** | - |
 
 Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high); ff_hot (ff, 1.9 V, 125 C,
 low). Unmet: the `line` row at ff_hot (pending, with its reason, in `signoff/pending`); the stretch rows `noise`

@@ -17,12 +17,12 @@ a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 | R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
 | R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
 | R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
-| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; fault in CI |
+| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; by hand (`idd` at tt on a patched copy) the fault makes the bench report the reference dead (VREF 0.3 mV); CI's faults check had not ended |
 | R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `bow` bench (the derivation: bow 4.06 mV at tt, peak 39.2 C, VREF(27 C) 1.94 mV above the centre at all three corners); `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
 | R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` (against the `offset` row: the product copy itself fails); `ripple` at every corner | `ripple` with 10 mV inside the choppers: 0.0082 mV at tt, 0.0068 mV at ss_cold, 0.0081 mV at ff_hot, against 0.5 mV; `offset` with it: 16.8 to 32.9 uV at the corners (R5 table, tt samples in CI) |
 | R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.007 to 0.008 mV peak to peak at the three corners, swaps included |
 | R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
-| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 465 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | see the README |
+| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit ea91703 took 81 minutes for its spec check alone and was still in its faults check at 90 minutes (the time-step guards cost 1.5 to 1.8 times the time points; the chopper fault reruns the offset row's 30 samples); open |
 
 ## R6: VG window (bench `vgwin`)
 
