@@ -122,3 +122,14 @@ ff_hot already move 1.0 mV (`signoff sim signoff/tunref.toml loop --corner ff_ho
 1.2466 V), with VG 16 mV higher at 1.7 V; through the loop's 56 dB that VG shift explains only tens of microvolts.
 Suspected: junction leakage at 125 C that follows VDD (the trim tree's pfet n-wells sit at VDD and feed the Q2
 leg, where 1 nA moves VREF by 0.3 to 0.6 mV). Not yet tried; it stays pending.
+
+**A goal on a figure that `signoff run` does not keep.** The project goal `offset.residual_3sigma_uv` (the residual
+with 10 mV inside the choppers, R10) is printed by the offset bench in every `signoff sim`, but the CI run of
+commit ea91703 ended its goals check in ERROR: that run kept only the rows' figures (spec.offset and the rest).
+Cause: the goal names a bench figure that no row uses. Not fixed yet: the goal stays in place, listed pending,
+until it is bound to a figure that the run keeps.
+
+**A line deck that never used the corner's supply.** The same CI run refused the `line` row: the deck ramped
+straight to vdd_min and stepped to vdd_max, never using the corner's own {vdd}. Fix: the supply now ramps to
+{vdd}, starts the reference there, then steps to vdd_min at 60 us and vdd_max at 260 us (`line` at tt 0.031 mV
+and at ff_hot 2.10 mV with the new deck, as before).
