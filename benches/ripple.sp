@@ -1,6 +1,8 @@
 TUNREF ripple: chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state
 * The bench wiring with a 3-sigma offset inside the choppers (design review R10): a nominal corner has no
 * mismatch, and the ripple scales with the offset. The window holds 10 whole periods, notch swaps included (R11).
+* It also prints the residual of that offset, |mean(SA - SB)| over the same window in uV (residual_3sigma_uv):
+* chopping must remove it to the offset row's own bound at every corner, so that a stuck chopper shows (R10).
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/probe_wiring.inc
 .include $ROOT/benches/fixture.inc
@@ -8,13 +10,13 @@ TUNREF ripple: chopping ripple at VREF into 10 pF, peak to peak over whole chopp
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref tunref_probe vos={vos3s}
 cload vref 0 {c_load}
-.save v(vref) v(xdut.ph1)
+.save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
 .control
 set num_threads=1
 tran 250n 305u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ripple.dat v(vref) v(xdut.ph1)
+wrdata ripple.dat v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
 .endc
 .end

@@ -40,30 +40,28 @@ def idd(a):
 
 
 def offset(a):
-    """Residual input offset with chopping on: the mean of SA - SB over whole periods, for the product as
-    wired (its own mismatch) and for a copy with a 3-sigma offset inside the choppers (R10)."""
+    """Residual input offset with chopping on: the mean of SA - SB over whole periods, the product as wired
+    (in a mismatch sample, its own devices' offset)."""
     w = _waves("offset.dat")
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
-    out = {}
-    for tag, inst in (("residual_uv", "xdut"), ("residual_3sigma_uv", "xvos")):
-        vref = _col(w, "v(%s)" % ("vref" if inst == "xdut" else "vref3s"))
-        check_alive(t, vref, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
-        sa, sb = _col(w, "v(%s.sa)" % inst), _col(w, "v(%s.sb)" % inst)
-        diff = [x - y for x, y in zip(sa, sb)]
-        out[tag] = abs(window_mean(t, diff, a.t0, tc, a.periods)) * 1e6
-    print("residual_uv = %.3f" % out["residual_uv"])
-    print("residual_3sigma_uv = %.3f" % out["residual_3sigma_uv"])
+    check_alive(t, _col(w, "v(vref)"), _col(w, "v(xdut.ph1)"), vdd, a.t0, tc, a.periods)
+    sa, sb = _col(w, "v(xdut.sa)"), _col(w, "v(xdut.sb)")
+    diff = [x - y for x, y in zip(sa, sb)]
+    print("residual_uv = %.3f" % (abs(window_mean(t, diff, a.t0, tc, a.periods)) * 1e6))
 
 
 def ripple(a):
     """VREF peak to peak over whole chopping periods at steady state, with a 3-sigma offset inside the
-    choppers (R10); the window includes the notch swaps (R11)."""
+    choppers (R10); the window includes the notch swaps (R11). Also the residual of that offset, |mean(SA - SB)|
+    over the same window (R10), a figure of its own."""
     w = _waves("ripple.dat")
     t, tc = w["time"], _chop_period()
     vref = _col(w, "v(vref)")
     check_alive(t, vref, _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods)
     pp = window_peak_to_peak(t, vref, a.t0, a.t0 + a.periods * tc)
+    diff = [x - y for x, y in zip(_col(w, "v(xdut.sa)"), _col(w, "v(xdut.sb)"))]
     print("vref_pp_mv = %.4f" % (pp * 1e3))
+    print("residual_3sigma_uv = %.3f" % (abs(window_mean(t, diff, a.t0, tc, a.periods)) * 1e6))
 
 
 def line(a):
@@ -81,22 +79,33 @@ def line(a):
 def startup(a):
     """Time from the start of the supply ramp until VREF stays within 0.5% of its final value (the mean of
     the last periods), for the product and for a 3-sigma offset of each sign inside the choppers (second
-    review, case 1); the figure is the latest of the three."""
+    review, case 1); the figure is the latest of the three. A copy whose VREF never comes within 3% of
+    1.25 V (a reference that does not start, R8), or is still outside 0.5% of its final value inside the final
+    window, has not started up within the run: its time is printed as the run's length, a lower bound."""
     w = _waves("startup.dat")
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
+    t_end = a.t0 + a.periods * tc
     worst = None
     for tag, node, inst in (("nom", "vref", "xdut"), ("pos", "vrefp", "xpos"), ("neg", "vrefn", "xneg")):
         v = _col(w, "v(%s)" % node)
-        final = check_alive(t, v, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
-        band = 0.005 * final
-        last = 0.0
-        for x, y in zip(t, v):
-            if x > a.t0 + a.periods * tc:
-                break
-            if abs(y - final) > band:
-                last = x
-        if last >= a.t0:
-            raise BenchFailure("%s: VREF still outside 0.5%% of its final value inside the final window" % tag)
+        final = window_mean(t, v, a.t0, tc, a.periods)
+        if not abs(final - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
+            print("startup %s: reference not started: VREF mean %.4f V over the final window, outside 1.25 V "
+                  "+-3%%; its time is the run's length, a lower bound" % (tag, final))
+            last = t_end
+        else:
+            check_alive(t, v, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
+            band = 0.005 * final
+            last = 0.0
+            for x, y in zip(t, v):
+                if x > t_end:
+                    break
+                if abs(y - final) > band:
+                    last = x
+            if last >= a.t0:
+                print("startup %s: VREF still outside 0.5%% of its final value inside the final window; its "
+                      "time is the run's length, a lower bound" % tag)
+                last = t_end
         print("t_settle_%s_us = %.2f" % (tag, last * 1e6))
         worst = last if worst is None else max(worst, last)
     print("t_settle_us = %.2f" % (worst * 1e6))

@@ -69,9 +69,10 @@ linearity, the bow of VREF(T) behind the trim target).
 On a fresh machine, from the repository's root:
 
     make setup     # installs pytest, checks that ngspice, signoff and python3 are on PATH
-    make test      # pytest (the trim search), prints signoff/pending, then signoff run signoff/tunref.toml
+    make test      # pytest, prints signoff/pending, then signoff run signoff/tunref.toml, then make goalcheck
 
-`.ci/run` installs what it uses and calls `make test`.
+`.ci/run` installs what it uses and calls `make test`. `make goalcheck` bounds the R10 figure that signoff run
+cannot keep (the residual of 10 mV put inside the choppers, from each corner's ripple run; pending, 'tool:').
 
 The project needs these tools, installed on the machine and not part of the repository:
 - `signoff`, the sign-off command. `signoff run signoff/tunref.toml` runs every bench at every corner and
@@ -87,12 +88,13 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 | path | what |
 |---|---|
 | `spice/` | the eight leaf cells and the top level, hand-written SPICE, the reason for each size beside the device |
-| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `loop`, `step`, `noise`, `ladder`, `vgwin`) |
+| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `loop`, `step`, `noise`, `ladder`, `vgwin`, `bow`) |
 | `tunref/trim.py` | the trim search and the `trim` command bench |
 | `tunref/benchpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
+| `tunref/goalcheck.py` | the own check standing in for the R10 goal that signoff run cannot bind |
 | `signoff/tunref.toml` | benches, goals and faults; it includes `signoff/tunref.limits.toml`, an equal copy of the locked limits |
 | `signoff/pending` | every figure not yet met and every part not yet built, with its reason |
-| `tests/` | pytest of the trim search (`tests/cases/`), planted faults (`tests/faults/`) |
+| `tests/` | pytest of the trim search and of the goal check (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/review.md` | the design review's findings and the run that answers each |
 | `doc/design_review.rst` | the second review's cases |
 | `doc/design-notes.md` | design failures met, with cause and fix |

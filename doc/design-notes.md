@@ -126,8 +126,21 @@ leg, where 1 nA moves VREF by 0.3 to 0.6 mV). Not yet tried; it stays pending.
 **A goal on a figure that `signoff run` does not keep.** The project goal `offset.residual_3sigma_uv` (the residual
 with 10 mV inside the choppers, R10) is printed by the offset bench in every `signoff sim`, but the CI run of
 commit ea91703 ended its goals check in ERROR: that run kept only the rows' figures (spec.offset and the rest).
-Cause: the goal names a bench figure that no row uses. Not fixed yet: the goal stays in place, listed pending,
-until it is bound to a figure that the run keeps.
+Cause: signoff run keeps only spec.ROW figures, so a goal on any other bench figure can't be bound. Fix, in
+part: the figure moved to the ripple bench, whose copy already carries 10 mV inside the choppers at every corner
+(9.501 / 18.853 / 28.806 uV at tt / ss_cold / ff_hot, `signoff sim signoff/tunref.toml ripple`), and the offset
+bench lost its second copy, which doubled the cost of its 30 samples. The goal stays, listed pending with a
+'tool:' reason, and `make goalcheck` (tunref/goalcheck.py) bounds the figure from the ripple runs' post logs.
+
+**Faults that signoff did not count as caught.** In the same CI run's faults check, `reference_dead` against the
+`current` row ended "no item of spec:current went from pass to fail": the idd bench refused to give a figure for a
+dead reference (R8), which signoff counts as an error, not a catch. The input chopper held against the `offset`
+row reran its 30 samples and was still running when CI's 7200 s ran out. Cause: a catch needs a row whose figure
+fails, and both faults leave VREF away from 1.25 V, where every bench refuses its figure. Fix: the startup bench
+now gives a copy whose VREF is not within 3% of 1.25 V over the final window (a reference that did not start)
+the run's length, 300 us, as a lower bound of its settling time, and both faults are aimed at the `startup` row:
+on patched copies at tt, 300 us against 200 us for each (dead: VREF 0.3 mV; chopper held: 1.165, 1.196 and
+1.147 V for the three copies).
 
 **A line deck that never used the corner's supply.** The same CI run refused the `line` row: the deck ramped
 straight to vdd_min and stepped to vdd_max, never using the corner's own {vdd}. Fix: the supply now ramps to

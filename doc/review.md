@@ -4,8 +4,9 @@ One line for each finding of the plan's design review (R1 to R13) and of the sec
 test or run in this project that answers it, or the issue that will. Figures name their run:
 `signoff sim signoff/tunref.toml BENCH --corner C [--samples 0]` on the schematic, unless said otherwise; "CI" is
 the `signoff run signoff/tunref.toml` of `make test`. The transient figures at ss_cold and ff_hot (R1, R2, R4,
-R10, R11) come from runs with the final bench settings (Gear, 0.2 ns clock edges, time-step guards); those at tt
-in R1, R2, R10 and R11 come from runs before those settings (trapezoidal rule, 2 ns edges); the benches without
+R10, R11) come from runs with the final bench settings (Gear, 0.2 ns clock edges, time-step guards), as do those
+of R10 and R11 at tt; those at tt in R1 and R2 come from runs before those settings (trapezoidal rule, 2 ns
+edges); the benches without
 a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 
 | id | answer in the design | test or run | result |
@@ -17,10 +18,10 @@ a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 | R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
 | R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
 | R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
-| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `current` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; by hand (`idd` at tt on a patched copy) the fault makes the bench report the reference dead (VREF 0.3 mV); CI's faults check had not ended |
+| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps; the startup bench gives a reference that did not start the run's length as a lower bound | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `startup` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; on a patched copy (`signoff sim ... startup --corner tt`) VREF 0.3 mV in all three copies, 300 us against 200 us; the `idd` bench refuses its figure for it (an error, which signoff does not count as a catch, so the fault is aimed at `startup`) |
 | R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `bow` bench (the derivation: bow 4.06 mV at tt, peak 39.2 C, VREF(27 C) 1.94 mV above the centre at all three corners); `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
-| R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` and `offset`; project goal `offset.residual_3sigma_uv` <= 60 uV | fault `input_chopper_held` (against the `offset` row: the product copy itself fails); `ripple` at every corner | `ripple` with 10 mV inside the choppers: 0.0082 mV at tt, 0.0068 mV at ss_cold, 0.0081 mV at ff_hot, against 0.5 mV; `offset` with it: 16.8 to 32.9 uV at the corners (R5 table, tt samples in CI) |
-| R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.007 to 0.008 mV peak to peak at the three corners, swaps included |
+| R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` (every corner) and `startup`; project goal `ripple.residual_3sigma_uv` <= 60 uV, which signoff run cannot bind (pending, 'tool:'), so `make goalcheck` bounds it from the ripple runs | fault `input_chopper_held` against the `startup` row; `ripple` and `make goalcheck` at every corner | `ripple` with 10 mV inside the choppers: 0.0037 / 0.0068 / 0.0081 mV, residual 9.501 / 18.853 / 28.806 uV at tt / ss_cold / ff_hot; chopper held (patched copy, `startup` at tt): VREF 1.165 / 1.196 / 1.147 V over the final window, 300 us against 200 us |
+| R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.0037 to 0.0081 mV peak to peak at the three corners, swaps included |
 | R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
 | R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit ea91703 took 81 minutes for its spec check alone and was still in its faults check at 90 minutes (the time-step guards cost 1.5 to 1.8 times the time points; the chopper fault reruns the offset row's 30 samples); open |
 
