@@ -35,22 +35,22 @@ drawn core, the model, the control logic and the datasheet come later (see Statu
 
 ## Results
 
-From the CI run of commit ea91703 (`make test` on a clean clone, so `signoff run signoff/tunref.toml`), schematic
-netlists, final bench settings (Gear integration, 0.2 ns clock edges, time-step guards after each clock edge);
-mismatch samples at tt. The `line` row comes from `signoff sim signoff/tunref.toml line --corner C` runs of the
-following commit's deck (CI's line deck did not use the corner's own supply, and signoff refused it), and the
-accuracy at the three nominal corners from the same CI run's trim logs (its `drift` runs). That CI run had not ended when this release was
-written: its spec check had ended OPEN after 4886 s (81 minutes; every failure on the pending list), its goals
-check ERROR (the goal's figure, since listed as pending), and its faults check was still running, 90 minutes into
-`signoff run`, against the 60 minutes that design review R13 budgets. So CI has not yet been green on a clean
-clone; the wall time of a whole `signoff run` is not known yet.
+From the CI run of commit e2eb4c0 (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
+HOME), schematic netlists, final bench settings (Gear integration, 0.2 ns clock edges, time-step guards after
+each clock edge); mismatch samples at tt; the accuracy at the three nominal corners from the same run's trim logs.
+That run ended `SIGNOFF OPEN` (every failure on the pending list): spec OPEN after 3219 s, goals OPEN (the R10
+goal, which signoff run cannot bind; `make goalcheck` then passed), faults PASS after 954 s (all three planted
+faults caught). **`signoff run` wall time: 4173 s (69.6 minutes)**, the whole `.ci/run` 4177 s; one other
+simulation (a 20-minute `vgwin` run) shared the machine during the first part of it. That is over the 60 minutes
+that design review R13 budgets (R13 stays open in `doc/review.md`).
 
 | row | limit | tt | ss_cold | ff_hot | tt, mismatch samples |
 |---|---|---|---|---|---|
 | accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.180 % | 0.154 % | 0.208 % | 0.171 to 0.392 % (20 samples) |
-| residual offset, chopped | <= 60 uV | - | - | - | 1.06 to 39.70 uV (30 samples) |
+| residual offset, chopped | <= 60 uV | - | - | - | 0.97 to 39.55 uV (30 samples) |
 | ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0037 mV | 0.0068 mV | 0.0081 mV | - |
-| line, 1.7 to 1.9 V | <= 1 mV | 0.031 mV | 0.031 mV (earlier deck) | **2.10 mV, unmet** | - |
+| residual of that 10 mV offset (R10 goal, `make goalcheck`) | <= 60 uV | 9.50 uV | 18.85 uV | 28.81 uV | - |
+| line, 1.7 to 1.9 V | <= 1 mV | 0.031 mV | 0.026 mV | **2.10 mV, unmet** | - |
 | start-up to 0.5 % (also with +-10 mV inside the choppers) | <= 200 us | 60.1 us | 54.9 us | 40.3 us | - |
 | phase margin, frozen chopper states | >= 55 deg | 88.5 deg | 88.9 deg | 88.3 deg | - |
 | overshoot after a 1 mV step | <= 10 % | 0.004 % | 0.010 % | 0.023 % | - |
@@ -59,7 +59,8 @@ clone; the wall time of a whole `signoff run` is not known yet.
 | drift, box method (stretch) | <= 20 ppm/C | 19.5 ppm/C | 18.1 ppm/C | **21.2 ppm/C** | - |
 
 Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high); ff_hot (ff, 1.9 V, 125 C,
-low). Unmet: the `line` row at ff_hot (pending, with its reason, in `signoff/pending`); the stretch rows `noise`
+low). Unmet: the `line` row at ff_hot (pending, with its reason, in `signoff/pending`: at ff, 125 C and 1.7 V the
+OTA's output range ends below VG, so the loop's DC gain falls); the stretch rows `noise`
 (an estimate from the frozen-chopper `.noise`, the chopped devices' flicker taken out) and `drift` gate nothing.
 The review tables in `doc/review.md` hold the runs that answer the design review (loop roots, VG window, ladder
 linearity, the bow of VREF(T) behind the trim target).
@@ -102,7 +103,8 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 ## Status
 
 Built: the eight leaf cells at transistor level (schematic), the trim search, a bench for every row of the
-specification, benches for the design review (`ladder`, `vgwin`, `bow`), three planted faults. Unmet: the `line`
+specification, benches for the design review (`ladder`, `vgwin`, `bow`), three planted faults (all three
+caught in the CI run of commit e2eb4c0). Unmet: the `line`
 row at ff_hot. Not built yet, and listed in `signoff/pending`: the drawn and extracted core and OTA, the model of
 errors and noise, the control logic, the missing-clock mode, the datasheet.
 

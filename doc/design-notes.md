@@ -146,3 +146,15 @@ on patched copies at tt, 300 us against 200 us for each (dead: VREF 0.3 mV; chop
 straight to vdd_min and stepped to vdd_max, never using the corner's own {vdd}. Fix: the supply now ramps to
 {vdd}, starts the reference there, then steps to vdd_min at 60 us and vdd_max at 260 us (`line` at tt 0.031 mV
 and at ff_hot 2.10 mV with the new deck, as before).
+
+**The line row at ff_hot: the OTA runs out of output range at 1.7 V.** Analysis of the 2.10 mV at ff_hot (no fix
+tried yet, so not one of the row's three attempts). The frozen loop (`loop` bench, `--corner ff_hot --at
+vdd=1.7,1.9`) moves VREF 0.9 mV between the two supplies in both chopper states alike, so it is not an offset
+that chopping removes. With the trim tree's pfet n-wells tied to a fixed 1.9 V on a scratch copy the shift stayed
+0.9 mV (1.2475 V and 1.2466 V): the n-well leakage suspected before is not the cause. With SA - SB printed on a
+scratch copy, the input error grows from -10.5 uV at 1.9 V to -87.6 uV at 1.7 V while the loop's DC gain falls
+from 56.5 to 47 dB, and `signoff sim signoff/tunref.toml vgwin --corner ff_hot --at vdd=1.7` finds VG (0.834 V)
+above the OTA's high-gain output range (0.125 Gohm of output resistance there, against 0.5 Gohm). Cause: at ff,
+125 C and the lowest supply the OTA's output cascodes leave too little headroom above VG. Fix, for the corners
+step: more output headroom in the OTA at ff_hot, or a lower VG there (a follower with more |VGS|), within the
+ss_cold margin of 100 mV below.

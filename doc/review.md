@@ -23,7 +23,7 @@ a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 | R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` (every corner) and `startup`; project goal `ripple.residual_3sigma_uv` <= 60 uV, which signoff run cannot bind (pending, 'tool:'), so `make goalcheck` bounds it from the ripple runs | fault `input_chopper_held` against the `startup` row; `ripple` and `make goalcheck` at every corner | `ripple` with 10 mV inside the choppers: 0.0037 / 0.0068 / 0.0081 mV, residual 9.501 / 18.853 / 28.806 uV at tt / ss_cold / ff_hot; chopper held (patched copy, `startup` at tt): VREF 1.165 / 1.196 / 1.147 V over the final window, 300 us against 200 us |
 | R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.0037 to 0.0081 mV peak to peak at the three corners, swaps included |
 | R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
-| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit ea91703 took 81 minutes for its spec check alone and was still in its faults check at 90 minutes (the time-step guards cost 1.5 to 1.8 times the time points; the chopper fault reruns the offset row's 30 samples); open |
+| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run; the offset bench one copy (the R10 residual moved to the ripple bench); the two faults that leave VREF off its value aimed at the `startup` row (3 runs) rather than the offset row (30 samples) | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit e2eb4c0 (clean clone, 8 cores) took 4173 s for `signoff run` (spec 3219 s, faults 954 s), against 60 minutes; the trim bench's 23 runs of 9 transients each take most of it; the time-step guards double a trim transient's time points and add 42% to its time (one deck of the CI trim run at tt, code 32, 27 C, run alone with and without the guards: 11593 points in 72.5 s, 5796 in 51.1 s). Open |
 
 ## R6: VG window (bench `vgwin`)
 
