@@ -17,7 +17,7 @@ not show it.
 Fixed. NT only closes the notch switches (``tunref_clkgen``: NT forces NA = NB = 1 and is cleared on a notch
 edge); the chopper runs from the first clock edge. The ``startup`` bench runs the product and two copies with a
 10 mV offset of each sign inside the choppers and reports the latest settling of the three (CI run of commit
-ea91703: 60.1 us at tt, 54.9 us at ss_cold, 40.3 us at ff_hot, against 200 us).
+e2eb4c0: 60.1 us at tt, 54.9 us at ss_cold, 40.3 us at ff_hot, against 200 us).
 
 Case 2: the OTA's mirror after the only output chopper
 ------------------------------------------------------
@@ -27,7 +27,7 @@ worth about 0.36 mV of input offset (1 sigma) against a 60 uV row.
 
 Fixed. ``tunref_ota`` has a second chopper between the mirror devices' drains and their cascodes, on the same
 phases, so the two mirror devices exchange branches every half period. The ``offset`` row over 30 mismatch
-samples at tt answers it (CI run of commit ea91703: largest residual 39.7 uV against 60 uV).
+samples at tt answers it (CI run of commit e2eb4c0: largest residual 39.5 uV against 60 uV).
 
 Case 3: a trim step needs a ninth of a square
 ---------------------------------------------
