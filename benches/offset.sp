@@ -1,8 +1,9 @@
 TUNREF offset: residual OTA input offset with chopping on, averaged over whole chopping periods
 * The product as wired, code 32; in a mismatch sample its own devices give the offset. Figure: |mean(SA - SB)|
 * over 10 whole periods after settling (from 200 us), in uV. Every node starts at 0 (uic) under a supply ramp.
-* A stuck chopper (design review R10) is caught by the ripple row, whose bench puts 10 mV inside the choppers
-* at every corner (planted fault input_chopper_held).
+* A stuck chopper (design review R10) shows elsewhere: the ripple bench prints the residual of 10 mV put inside
+* the choppers at every corner (the R10 goal, `make goalcheck`), and the planted fault input_chopper_held fails
+* the startup row.
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})

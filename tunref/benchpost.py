@@ -81,7 +81,8 @@ def startup(a):
     the last periods), for the product and for a 3-sigma offset of each sign inside the choppers (second
     review, case 1); the figure is the latest of the three. A copy whose VREF never comes within 3% of
     1.25 V (a reference that does not start, R8), or is still outside 0.5% of its final value inside the final
-    window, has not started up within the run: its time is printed as the run's length, a lower bound."""
+    window, has not started up within the run: its time is printed as the end of the final window (t0 plus the
+    window, 300 us in the startup bench), a lower bound."""
     w = _waves("startup.dat")
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
     t_end = a.t0 + a.periods * tc
@@ -91,7 +92,7 @@ def startup(a):
         final = window_mean(t, v, a.t0, tc, a.periods)
         if not abs(final - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
             print("startup %s: reference not started: VREF mean %.4f V over the final window, outside 1.25 V "
-                  "+-3%%; its time is the run's length, a lower bound" % (tag, final))
+                  "+-3%%; its time is the end of the final window, a lower bound" % (tag, final))
             last = t_end
         else:
             check_alive(t, v, _col(w, "v(%s.ph1)" % inst), vdd, a.t0, tc, a.periods)
@@ -104,7 +105,7 @@ def startup(a):
                     last = x
             if last >= a.t0:
                 print("startup %s: VREF still outside 0.5%% of its final value inside the final window; its "
-                      "time is the run's length, a lower bound" % tag)
+                      "time is the end of the final window, a lower bound" % tag)
                 last = t_end
         print("t_settle_%s_us = %.2f" % (tag, last * 1e6))
         worst = last if worst is None else max(worst, last)

@@ -42,7 +42,9 @@ That run ended `SIGNOFF OPEN` (every failure on the pending list): spec OPEN aft
 goal, which signoff run cannot bind; `make goalcheck` then passed), faults PASS after 954 s (all three planted
 faults caught). **`signoff run` wall time: 4173 s (69.6 minutes)**, the whole `.ci/run` 4177 s; one other
 simulation (a 20-minute `vgwin` run) shared the machine during the first part of it. That is over the 60 minutes
-that design review R13 budgets (R13 stays open in `doc/review.md`).
+that design review R13 budgets (R13 stays open in `doc/review.md`). The CI run of commit 795652b (docs only
+changed) ended the same way with `signoff run` 5272 s (spec 4099 s, faults 1173 s): signoff started the nominal
+corners' trim runs last, so they ran in the tail.
 
 | row | limit | tt | ss_cold | ff_hot | tt, mismatch samples |
 |---|---|---|---|---|---|

@@ -138,7 +138,7 @@ dead reference (R8), which signoff counts as an error, not a catch. The input ch
 row reran its 30 samples and was still running when CI's 7200 s ran out. Cause: a catch needs a row whose figure
 fails, and both faults leave VREF away from 1.25 V, where every bench refuses its figure. Fix: the startup bench
 now gives a copy whose VREF is not within 3% of 1.25 V over the final window (a reference that did not start)
-the run's length, 300 us, as a lower bound of its settling time, and both faults are aimed at the `startup` row:
+the end of the final window, 300 us (the run is 305 us), as a lower bound of its settling time, and both faults are aimed at the `startup` row:
 on patched copies at tt, 300 us against 200 us for each (dead: VREF 0.3 mV; chopper held: 1.165, 1.196 and
 1.147 V for the three copies).
 

@@ -18,12 +18,12 @@ a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 | R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
 | R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
 | R7 | Mirror devices in strong inversion, >= 25 um², and a mirror chopper (second review, case 2) | `offset` over the 30 mismatch samples at tt (CI) | see the README's results |
-| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps; the startup bench gives a reference that did not start the run's length as a lower bound | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `startup` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; on a patched copy (`signoff sim ... startup --corner tt`) VREF 0.3 mV in all three copies, 300 us against 200 us; the `idd` bench refuses its figure for it (an error, which signoff does not count as a catch, so the fault is aimed at `startup`) |
+| R8 | Every bench proves the reference alive (VREF within 3% of 1.25 V, chopper toggling); the trim search refuses flat or garbled sweeps; the startup bench gives a reference that did not start the end of its final window (300 us) as a lower bound | fault `reference_dead` (the IBP sink turned off: a reference that never starts) against the `startup` row; pytest's garbled sweeps in `tests/test_trim.py` | pytest green; on a patched copy (`signoff sim ... startup --corner tt`) VREF 0.3 mV in all three copies, 300 us against 200 us; the `idd` bench refuses its figure for it (an error, which signoff does not count as a catch, so the fault is aimed at `startup`) |
 | R9 | Zero TC near 40 C; trim target 1.250 V plus the bow's 27 C offset, a constant derived in `tunref/trim.py` | `bow` bench (the derivation: bow 4.06 mV at tt, peak 39.2 C, VREF(27 C) 1.94 mV above the centre at all three corners); `trim` bench (inaccuracy at every corner, and each mismatch sample at tt) | see the README's results |
 | R10 | 10 mV (3 sigma) offset inside the choppers in `ripple` (every corner) and `startup`; project goal `ripple.residual_3sigma_uv` <= 60 uV, which signoff run cannot bind (pending, 'tool:'), so `make goalcheck` bounds it from the ripple runs | fault `input_chopper_held` against the `startup` row; `ripple` and `make goalcheck` at every corner | `ripple` with 10 mV inside the choppers: 0.0037 / 0.0068 / 0.0081 mV, residual 9.501 / 18.853 / 28.806 uV at tt / ss_cold / ff_hot; chopper held (patched copy, `startup` at tt): VREF 1.165 / 1.196 / 1.147 V over the final window, 300 us against 200 us |
 | R11 | Ch holds VG through every swap | `ripple` peak to peak over whole periods, swap instants included; fault `notch_switches_closed` against the `ripple` row | as R10: 0.0037 to 0.0081 mV peak to peak at the three corners, swaps included |
 | R12 | Taps graded for +-0.25 LSB; the search confirms the chosen code and its neighbour towards the error | `ladder` bench (all 64 codes at tt, ideal amplifier); pytest cases | INL 0.197 LSB, DNL 0.362 LSB |
-| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run; the offset bench one copy (the R10 residual moved to the ripple bench); the two faults that leave VREF off its value aimed at the `startup` row (3 runs) rather than the offset row (30 samples) | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit e2eb4c0 (clean clone, 8 cores) took 4173 s for `signoff run` (spec 3219 s, faults 954 s), against 60 minutes; the trim bench's 23 runs of 9 transients each take most of it; the time-step guards double a trim transient's time points and add 42% to its time (one deck of the CI trim run at tt, code 32, 27 C, run alone with and without the guards: 11593 points in 72.5 s, 5796 in 51.1 s). Open |
+| R13 | Six temperatures in the trim sweep, short windows (250 ns step, 250 to 475 us transients), one thread a run; the offset bench one copy (the R10 residual moved to the ripple bench); the two faults that leave VREF off its value aimed at the `startup` row (3 runs) rather than the offset row (30 samples) | the CI log's wall time for `signoff run`, in the README | over budget: the CI run of commit e2eb4c0 (clean clone, 8 cores) took 4173 s for `signoff run` (spec 3219 s, faults 954 s), and that of commit 795652b 5272 s (spec 4099 s, faults 1173 s; the nominal corners' trim runs started last), against 60 minutes; the trim bench's 23 runs of 9 transients each take most of it; the time-step guards double a trim transient's time points and add 42% to its time (one deck of the CI trim run at tt, code 32, 27 C, run alone with and without the guards: 11593 points in 72.5 s, 5796 in 51.1 s). Open |
 
 ## R6: VG window (bench `vgwin`)
 
