@@ -1,34 +1,54 @@
 # TUNREF: the two commands of the README.
 #   make setup   installs what the tests use (pytest) and checks that the tools are on this machine
-#   make test    the project's tests (pytest), then the project's sign-off run; the pending list is printed; then
-#                the own check that stands in for the R10 goal signoff run cannot bind (see signoff/pending)
+#   make test    the project's tests (pytest); the drawn cells (make layout); the pending list; the sign-off runs of
+#                the drawn cells' own configurations, then of the whole reference; then the CPU table per bench
+#   make layout  the drawn cells, by Magic from layout/*.tcl, into build/layout/ (nothing built is committed)
+#   make png     the layout pictures in doc/ (KLayout, layout/png.py)
 PYTHON ?= python3
 CONFIG := signoff/tunref.toml
+# the drawn cells' own configurations (kind analog): DRC, LVS and one row on each block alone
+CELL_CONFIGS := signoff/tunref_core.toml signoff/tunref_ota.toml signoff/tunref_chop.toml
 
-.PHONY: setup test pytest signoff goalcheck pending clean
+.PHONY: setup test pytest layout png pending signoff-cells signoff cputime clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9'
-	@for t in ngspice signoff $(PYTHON); do \
+	@for t in ngspice magic klayout signoff $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH; TUNREF needs it" >&2; exit 1; }; done
-	@echo "setup: pytest installed; ngspice, signoff and $(PYTHON) found"
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT/sky130A not found" >&2; exit 1; }
+	@echo "setup: pytest installed; ngspice, magic, klayout, signoff and $(PYTHON) found; sky130A under $$PDK_ROOT"
 
-test: pytest pending signoff goalcheck
+# cputime runs even when a sign-off run failed, so that the log always shows the cost; the target then fails
+test: pytest layout pending
+	@rc=0; $(MAKE) --no-print-directory signoff-cells || rc=1; \
+	  $(MAKE) --no-print-directory signoff || rc=1; \
+	  $(MAKE) --no-print-directory cputime || rc=1; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q -rxX tests
+
+layout:
+	$(MAKE) -C layout
+
+png: layout
+	$(MAKE) -C layout png
 
 pending:
 	@echo "---- signoff/pending: every figure not yet met, every part not yet built ----"
 	@cat signoff/pending
 	@echo "---- end of signoff/pending ----"
 
+signoff-cells:
+	@rc=0; for c in $(CELL_CONFIGS); do \
+	  s=$$(date +%s); signoff run $$c || rc=1; \
+	  echo "signoff run $$c wall time: $$(( $$(date +%s) - s )) s"; done; exit $$rc
+
 signoff:
 	@s=$$(date +%s); signoff run $(CONFIG); rc=$$?; \
-	  echo "signoff run wall time: $$(( $$(date +%s) - s )) s"; exit $$rc
+	  echo "signoff run $(CONFIG) wall time: $$(( $$(date +%s) - s )) s"; exit $$rc
 
-goalcheck:
-	$(PYTHON) -m tunref.goalcheck build/signoff/tunref
+cputime:
+	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS))
 
 clean:
 	rm -rf build .pytest_cache

@@ -30,5 +30,7 @@ while temp_c < 126
   destroy all
   let temp_c = temp_c + 5
 end
+* ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
+rusage time
 .endc
 .end

@@ -32,5 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata ladder.dat v(vref)
+* ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
+rusage time
 .endc
 .end

@@ -38,5 +38,7 @@ noise v(vref2) vsup lin 1 1k 1k 1
 setplot noise6
 write noise1k_2.raw
 setplot
+* ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
+rusage time
 .endc
 .end

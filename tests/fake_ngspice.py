@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """A stand-in for `ngspice -b DECK` used by test_trim.py to run tunref.trim's command-line main without a
-simulator. It reads the deck tunref.trim wrote (the T bits, `option temp`, the stop time and the wrdata path) and
-writes the waveforms a running reference would give: VREF = a synthetic VREF(T, code) plus a small square ripple
-at the chopping frequency, and PH1 toggling at 100 kHz. FAKE_MODE picks a fault: dead (VREF near 0), stuck
+simulator. It reads the deck tunref.trim wrote (the T bits, `option temp`, the stop time, the wrdata and wrnodev
+paths) and writes what a running reference would give: for a transient, VREF = a synthetic VREF(T, code) plus a
+small square ripple at the chopping frequency and PH1 toggling at 100 kHz, and an end state of .ic lines; for an
+operating point (`op`), an .ic state of the frozen loop's nodes. FAKE_MODE picks a fault: dead (VREF near 0), stuck
 (PH1 never toggles), unsettled (VREF still ramping), wrongtemp (the log reports another temperature), crash
 (non-zero exit)."""
 
@@ -24,18 +25,28 @@ def main():
     if mode == "crash":
         print("Error: fake simulator crash")
         return 1
-    vdd = float(re.search(r"^vvdd VDD 0 pwl\(0 0 \S+ (\S+)\)", deck, re.M).group(1))
+    m = re.search(r"^vvdd VDD 0 pwl\(0 0 \S+ (\S+)\)", deck, re.M) or re.search(r"^vvdd VDD 0 dc (\S+)", deck, re.M)
+    vdd = float(m.group(1))
     code = 0
     for k in range(6):
         lvl = float(re.search(r"^vt%d T%d 0 (\S+)" % (k, k), deck, re.M).group(1))
         code |= (1 if lvl > vdd / 2 else 0) << k
     temp_c = float(re.search(r"^option temp=(\S+)", deck, re.M).group(1))
-    t_stop = float(re.search(r"^tran \S+ (\S+) uic", deck, re.M).group(1))
-    out = re.search(r"^wrdata (\S+) ", deck, re.M).group(1)
     print("Doing analysis at TEMP = %f and TNOM = 27.000000" % (temp_c + (50.0 if mode == "wrongtemp" else 0.0)))
     v0 = vref_model(code, temp_c)
     if mode == "dead":
         v0 = 0.21
+    state = re.search(r"^wrnodev (\S+)", deck, re.M).group(1)
+    if re.search(r"^op$", deck, re.M):
+        with open(state, "w") as f:
+            f.write("* Intermediate Transient Solution\n.ic v(vdd) = %g\n.ic v(vref) = %.6g\n.ic v(vg) = %.6g\n"
+                    ".ic v(x1.xnotch.c1) = %.6g\n" % (vdd, v0, v0 - 0.6, v0 - 0.6))
+        return 0
+    t_stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    out = re.search(r"^wrdata (\S+) ", deck, re.M).group(1)
+    with open(state, "w") as f:
+        f.write("* Intermediate Transient Solution\n.ic v(vdd) = %g\n.ic v(vref) = %.6g\n.ic v(xdut.vg) = %.6g\n"
+                ".ic v(xdut.xnotch.c1) = %.6g\n.ic v(xdut.xclk.cq) = %g\n" % (vdd, v0, v0 - 0.6, v0 - 0.6, vdd))
     n = 4000
     with open(out, "w") as f:
         f.write("time v(vref) v(xdut.ph1)\n")

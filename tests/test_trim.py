@@ -126,14 +126,15 @@ def test_sweep_case(case):
 
 
 # ---- the command-line main, against a stand-in simulator ----------------------------------------------------
-def _run_main(tmp_path, mode="ok", drop=None):
+def _run_main(tmp_path, mode="ok", drop=None, drawn=trim.DRAWN):
     fake = tmp_path / "ngspice"
     fake.write_text("#!/bin/sh\nexec %s %s \"$@\"\n" % (sys.executable, ROOT / "tests" / "fake_ngspice.py"))
     fake.chmod(0o755)
     header = tmp_path / "header.spice"
     header.write_text("* header stand-in\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* leaf cells stand-in\n")
+    netlist.write_text("* leaf cells stand-in\n" + "".join(
+        ".subckt %s A B\n.ends %s\n" % (c, c) for c in drawn))
     env = dict(os.environ)
     env.update({
         "PATH": "%s:%s" % (tmp_path, env.get("PATH", "")),
@@ -164,12 +165,30 @@ def test_main_prints_three_figures(tmp_path):
     # the fake's VREF(T) at code 32: a 4 mV bow, 27 C 0.04 mV below the target's offset
     assert 0.05 < float(figs["inaccuracy_pct"]) < 0.3
     assert 5 < float(figs["drift_ppm"]) < 30
+    # the first reading starts cold (uic, supply ramp); every later one warm, from an .ic state and no uic
+    cold = (tmp_path / "run" / "trim_c16_t27.sp").read_text()
+    assert "uic" in cold and "pwl(0 0" in cold and ".ic" not in cold
     deck = (tmp_path / "run" / "trim_c32_tm40.sp").read_text()
-    assert "option temp=-40" in deck and "uic" in deck and "set num_threads=1" in deck
+    assert "option temp=-40" in deck and "uic" not in deck and "set num_threads=1" in deck
+    assert ".include %s" % (tmp_path / "run" / "trim_c32_tm40.ic") in deck
+    ic = (tmp_path / "run" / "trim_c32_tm40.ic").read_text()
+    assert ".ic v(xdut.xclk.cq) = 1.8" in ic        # the clock generator keeps its state
+    assert ".ic v(vdd)" not in ic                     # source nodes are the deck's
     assert "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref" in deck
     assert ".include %s" % (ROOT / "spice" / "tunref.spice") in deck
     lines = [l for l in deck.splitlines() if l.startswith(".include")]
     assert lines[0].endswith("header.spice") and lines[1].endswith("cells.spice")
+    assert not (tmp_path / "run" / "trim_c32_t0.sp").exists()   # four temperatures: -40, 27, 40 (peak), 125
+    assert (tmp_path / "run" / "trim_c32_t40.sp").exists()
+
+
+def test_main_refuses_netlist_without_drawn_block(tmp_path):
+    # review R22: the search trims the drawn blocks; a netlist without one of them is refused before any run
+    r = _run_main(tmp_path, drawn=("tunref_core", "tunref_chop"))
+    assert r.returncode != 0
+    assert "lacks tunref_ota" in r.stdout
+    assert _figures(r.stdout) == {}
+    assert not list((tmp_path / "run").glob("*.sp")) if (tmp_path / "run").exists() else True
 
 
 def test_main_deck_sets_bits(tmp_path):

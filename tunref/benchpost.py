@@ -50,14 +50,23 @@ def offset(a):
     print("residual_uv = %.3f" % (abs(window_mean(t, diff, a.t0, tc, a.periods)) * 1e6))
 
 
+# The ripple bench puts a 3-sigma offset (10 mV) inside the choppers on purpose. Were chopping to fail, the loop
+# would settle that offset times 1/beta (11.6) away, 116 mV: the bench must then still print its residual figure,
+# so that the residual row fails, rather than refuse the run. Its alive window is R8's 3% widened by that shift
+# (12.3%); a dead reference (0 V, or the bandgap's other solution near 0.4 V) lies far outside it.
+RIPPLE_VOS_V = 10e-3
+INV_BETA = 11.6
+RIPPLE_ALIVE_TOL = 0.03 + INV_BETA * RIPPLE_VOS_V / VREF_NOM
+
+
 def ripple(a):
     """VREF peak to peak over whole chopping periods at steady state, with a 3-sigma offset inside the
     choppers (R10); the window includes the notch swaps (R11). Also the residual of that offset, |mean(SA - SB)|
-    over the same window (R10), a figure of its own."""
+    over the same window (R10, R19), a figure of its own with its own row."""
     w = _waves("ripple.dat")
     t, tc = w["time"], _chop_period()
     vref = _col(w, "v(vref)")
-    check_alive(t, vref, _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods)
+    check_alive(t, vref, _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods, tol=RIPPLE_ALIVE_TOL)
     pp = window_peak_to_peak(t, vref, a.t0, a.t0 + a.periods * tc)
     diff = [x - y for x, y in zip(_col(w, "v(xdut.sa)"), _col(w, "v(xdut.sb)"))]
     print("vref_pp_mv = %.4f" % (pp * 1e3))
@@ -82,7 +91,7 @@ def startup(a):
     review, case 1); the figure is the latest of the three. A copy whose VREF never comes within 3% of
     1.25 V (a reference that does not start, R8), or is still outside 0.5% of its final value inside the final
     window, has not started up within the run: its time is printed as the end of the final window (t0 plus the
-    window, 300 us in the startup bench), a lower bound."""
+    window, 250 us in the startup bench), a lower bound."""
     w = _waves("startup.dat")
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
     t_end = a.t0 + a.periods * tc

@@ -109,12 +109,13 @@ def window_peak_to_peak(t, v, t0, t1):
     return max(vals) - min(vals)
 
 
-def check_alive(t, vref, ph1, vdd, t0, period, count):
-    """R8: VREF's mean within 3% of 1.25 V and PH1 crossing mid-supply twice in every chopping period of the
-    window. Raises BenchFailure otherwise; returns the window mean of VREF."""
+def check_alive(t, vref, ph1, vdd, t0, period, count, tol=ALIVE_TOL):
+    """R8: VREF's mean within 3% (tol) of 1.25 V and PH1 crossing mid-supply twice in every chopping period of
+    the window. Raises BenchFailure otherwise; returns the window mean of VREF."""
     mean = window_mean(t, vref, t0, period, count)
-    if not abs(mean - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
-        raise BenchFailure("reference dead: VREF mean %.4f V over the window, outside 1.25 V +-3%%" % mean)
+    if not abs(mean - VREF_NOM) <= tol * VREF_NOM:
+        raise BenchFailure("reference dead: VREF mean %.4f V over the window, outside 1.25 V +-%.3g%%"
+                           % (mean, tol * 100))
     half = 0.5 * vdd
     for k in range(count):
         a, b = t0 + k * period, t0 + (k + 1) * period

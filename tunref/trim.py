@@ -12,8 +12,9 @@ readings are not monotonic in code, when the slope lies outside 1.2 mV/code +-30
 0..63. It never clamps (review R8): a clamped code would hide a dead or broken ladder behind a plausible figure.
 
 Run as `python3 -m tunref.trim` (signoff's `trim` bench, in the project root) it simulates the whole reference
-in ngspice through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, trims it at $SIGNOFF_T_TRIM, reads VREF at the chosen code
-at -40, 0, 27, 40, 85 and 125 C, and prints exactly three figures:
+in ngspice through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (which must hold the drawn blocks, review R22), trims it
+at $SIGNOFF_T_TRIM, reads VREF at the chosen code at t_min, t_trim, the bow's peak (40 C) and t_max, and prints
+exactly three figures:
 
   inaccuracy_pct = max |VREF(T) - 1.25 V| / 1.25 V * 100
   drift_ppm      = (max VREF - min VREF) / (1.25 V * 165 C) * 1e6
@@ -31,10 +32,9 @@ from pathlib import Path
 
 from tunref.measure import BenchFailure, check_alive, read_wrdata, window_mean
 
-# The bench's block is the core (signoff's `cell`): $SIGNOFF_NETLIST holds it, as drawn and extracted once its
-# layout exists. The other leaves come from their schematics in spice/.
-OTHER_LEAVES = ("tunref_trim", "tunref_chop", "tunref_ota", "tunref_notch", "tunref_out", "tunref_clkgen",
-                "tunref_bias")
+# The bench's blocks (signoff's `cell`) are the drawn ones, DRAWN below: $SIGNOFF_NETLIST holds them, drawn and
+# extracted. The other leaves come from their schematics in spice/.
+OTHER_LEAVES = ("tunref_trim", "tunref_notch", "tunref_out", "tunref_clkgen", "tunref_bias")
 
 # ---- design constants of the trim ---------------------------------------------------------------------------
 VREF_NOM_V = 1.250           # V, the specification's output
@@ -55,17 +55,30 @@ CODE_MIN, CODE_MAX = 0, 63
 PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them meets the ladder within 0.24 LSB
 
 # ---- the transient bench -------------------------------------------------------------------------------------
-# Each reading is one ngspice transient from every node at 0 (uic) and the supply ramped from 0 in t_ramp: the
-# start-up cell brings the reference up, so no .ic can hide a dead state. VREF is the mean over the last
-# WINDOW_PERIODS whole chopping periods; the window before it must agree within SETTLED_TOL_V, else the loop has
-# not settled and the run fails (raise SETTLE_S rather than loosen the tolerance).
-SETTLE_S = 150e-6            # after the ramp: start-up (~50 us) and settling (by e every ~15 us at tt)
-WINDOW_PERIODS = 4           # chopping periods in each averaging window (40 us at 100 kHz)
+# Each reading is VREF's mean over the last of two windows of whole chopping periods; the window before it must
+# agree within SETTLED_TOL_V, else the reading is not settled. A run's first reading starts cold: every node at 0
+# (uic) and the supply ramped from 0 in t_ramp, so that the start-up cell must bring the reference up in every
+# corner and mismatch sample. Each later reading starts warm (review R15): from the settled state of a reading
+# before it (every node's voltage at the end of that transient, latches included, written by ngspice's wrnodev
+# as .ic and run without uic), with the change to the new code or temperature added to the analog nodes, as the
+# frozen loop's operating points at the old and the new setting predict it. So the transient only settles what
+# the prediction missed. The clock generator's nodes keep their state: the warm clock starts at the phase at
+# which the state was taken (CLK high, a quarter of its period before it falls).
+SETTLE_COLD_S = 90e-6        # after the ramp: start-up (~50 us at tt) and settling, before the first window
+WARM_SETTLE_S = 2.5e-6       # a warm reading: a quarter period for the nodes the state does not fix
+WINDOW_PERIODS = 1           # chopping periods in each of the two windows of a reading
+MAX_EXTENSIONS = 2           # a reading not settled continues warm from its own end state at most this often
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given
-INNER_TEMPS_C = (0.0, 40.0, 85.0)   # besides t_min, t_trim and t_max
-GUARD_DELAYS_S = (0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9)   # breakpoints after each CLK edge: short steps there
+# Temperatures besides t_min, t_trim and t_max: the bow's peak. The bow bench (ideal amplifier, code 32) shows a
+# single peak, at 39.2 C at tt, between 27 and 50 C; a curve with one peak has its largest value at the peak and
+# its smallest at an end, so these four temperatures hold the box. A mismatch tilt moves the peak a few degrees:
+# VREF there exceeds VREF(40 C) by a * dT^2 with a = 4.06 mV / 82.5^2 C^2, 0.06 mV at 10 C away.
+PEAK_TEMP_C = 40.0
 TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
+# The drawn blocks: signoff puts them, extracted, in $SIGNOFF_NETLIST (the bench's `cell`); the search refuses to
+# run on a netlist that lacks one of them (review R22), since it would then trim a schematic in their place.
+DRAWN = ("tunref_core", "tunref_ota", "tunref_chop")
 NGSPICE = "ngspice"
 
 
@@ -188,7 +201,9 @@ def _env_num(name, default=None):
 
 
 class Bench:
-    """Writes and runs one transient deck per (code, temperature) in SIGNOFF_DIR, one ngspice run at a time."""
+    """Writes and runs the decks of one trim run in SIGNOFF_DIR, one ngspice run at a time: a transient for each
+    reading (code, temperature), the first cold and the rest warm, and an operating point of the frozen loop for
+    each setting, which predicts the change from one reading to the next."""
 
     def __init__(self, root):
         self.root = Path(root)
@@ -205,51 +220,71 @@ class Bench:
         self.f_clk = _env_num("F_CLK")
         self.c_load = _env_num("C_LOAD")
         self.t_ramp = _env_num("T_RAMP", T_RAMP_DEFAULT_S)
-        for path in [self.header, self.netlist, self.root / "spice" / "tunref.spice"] + [
-                self.root / "spice" / (leaf + ".spice") for leaf in OTHER_LEAVES]:
+        self.leaves = [self.root / "spice" / (leaf + ".spice") for leaf in OTHER_LEAVES]
+        self.frozen = self.root / "benches" / "frozen_wiring.inc"
+        for path in [self.header, self.netlist, self.root / "spice" / "tunref.spice", self.frozen] + self.leaves:
             if not Path(path).is_file():
                 raise SimError("file not found: %s" % path)
+        text = Path(self.netlist).read_text(errors="replace")
+        lacking = [c for c in DRAWN if not re.search(r"(?im)^\s*\.subckt\s+%s\b" % c, text)]
+        if lacking:
+            raise SimError("$SIGNOFF_NETLIST (%s) lacks %s: the trim runs on the drawn blocks, so the bench's "
+                           "cell must list them all (review R22)" % (self.netlist, ", ".join(lacking)))
         if abs(self.vref_nom - VREF_NOM_V) > 1e-9:
             raise SimError("SIGNOFF_VREF_NOM %g V differs from the trim's design value %g V"
                            % (self.vref_nom, VREF_NOM_V))
         if not self.f_clk > 0 or not self.vdd > 0:
             raise SimError("SIGNOFF_F_CLK and SIGNOFF_VDD must be positive")
         self.workdir.mkdir(parents=True, exist_ok=True)
+        self.t_clk = 1.0 / self.f_clk
         self.t_chop = 2.0 / self.f_clk          # the chopper runs at half the bench clock
-        # the windows end a quarter period off the clock's edges, so no chopper edge sits on a window's end
-        self.t_stop = self.t_ramp + SETTLE_S + (2 * WINDOW_PERIODS + 0.25) * self.t_chop
-        # the transient runs an eighth of a period past the last window, so no window edge sits on its last point
-        self.t_sim = self.t_stop + 0.125 * self.t_chop
-        self.cache = {}
+        self.cache = {}                          # (code, temp) -> VREF
+        self.states = {}                         # (code, temp) -> path of its end state (.ic lines)
+        self.ops = {}                            # (code, temp) -> {node: volts} of the frozen loop
+        self.cpu_s, self.runs = 0.0, 0           # ngspice's own analysis time over this run's decks
 
     def temps(self):
-        return sorted({self.t_min, self.t_trim, self.t_max, *INNER_TEMPS_C})
+        return sorted({self.t_min, self.t_trim, PEAK_TEMP_C, self.t_max})
 
-    def deck(self, code, temp_c, name):
-        bits = [(code >> k) & 1 for k in range(6)]
-        half = 0.5 / self.f_clk
-        lines = [
-            "* TUNREF trim bench (written by tunref.trim): code %d at %g C, corner %s, seed %s"
-            % (code, temp_c, self.corner, self.seed),
-            ".include %s" % self.header,
-            ".include %s" % self.netlist,
-        ]
-        lines += [".include %s" % (self.root / "spice" / (leaf + ".spice")) for leaf in OTHER_LEAVES]
-        lines += [
-            ".include %s" % (self.root / "spice" / "tunref.spice"),
-            "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref",
-            "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",
-            "vvdd VDD 0 pwl(0 0 %.6g %.6g)" % (self.t_ramp, self.vdd),
-            "* bench clock 0..VDD, 0.2 ns edges (see benches/fixture.inc), from the end of the ramp",
-            "vclk CLK 0 pulse(0 %.6g %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 0.2e-9, 2 * half),
-            "* time-step guards: breakpoints 0.5 to 16 ns after every CLK edge (see benches/fixture.inc)",
-        ]
-        for k, d in enumerate(GUARD_DELAYS_S):
-            lines.append("vbk%d bk%d 0 pulse(0 1 %.6g 0.1n 0.1n %.6g %.6g)" % (k, k, self.t_ramp + d, half - 0.1e-9,
-                                                                          2 * half))
-            lines.append("rbk%d bk%d 0 1meg" % (k, k))
-        for k, b in enumerate(bits):
-            lines.append("vt%d T%d 0 %.6g" % (k, k, self.vdd if b else 0.0))
+    # ---- decks ----
+    def _head(self, title):
+        lines = ["* %s (written by tunref.trim), corner %s, seed %s" % (title, self.corner, self.seed),
+                 ".include %s" % self.header,
+                 ".include %s" % self.netlist]
+        lines += [".include %s" % leaf for leaf in self.leaves]
+        return lines
+
+    def _bits(self, code):
+        return ["vt%d T%d 0 %.6g" % (k, k, self.vdd if (code >> k) & 1 else 0.0) for k in range(6)]
+
+    def _t_end(self, t_min):
+        """The first time at or after t_min at which CLK is high a quarter of its period before it falls: the
+        cold clock rises at t_ramp + k T_clk, the warm one at 3/4 T_clk + k T_clk, both high for half a period."""
+        base = self.t_ramp if self.cold_phase else 0.75 * self.t_clk
+        k = math.ceil((t_min - base - 0.25 * self.t_clk) / self.t_clk - 1e-9)
+        return base + 0.25 * self.t_clk + k * self.t_clk
+
+    def deck(self, code, temp_c, name, t_sim, ic=None):
+        half = 0.5 * self.t_clk
+        lines = self._head("TUNREF trim bench: code %d at %g C, %s" % (code, temp_c, "warm" if ic else "cold"))
+        lines += [".include %s" % (self.root / "spice" / "tunref.spice"),
+                  "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref"]
+        if ic is None:
+            lines += [
+                "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",
+                "vvdd VDD 0 pwl(0 0 %.6g %.6g)" % (self.t_ramp, self.vdd),
+                "* bench clock 0..VDD, 0.2 ns edges (see benches/fixture.inc), from the end of the ramp",
+                "vclk CLK 0 pulse(0 %.6g %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 0.2e-9,
+                                                                     self.t_clk)]
+        else:
+            lines += [
+                "* warm start: the state of an earlier reading, the predicted change added (see tunref.trim)",
+                ".include %s" % ic,
+                "vvdd VDD 0 dc %.6g" % self.vdd,
+                "* bench clock at the state's phase: high, falling a quarter of its period in",
+                "vclk CLK 0 pulse(%.6g 0 %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, 0.25 * self.t_clk, half - 0.2e-9,
+                                                                     self.t_clk)]
+        lines += self._bits(code)
         lines += [
             "cload VREF 0 %.6g" % self.c_load,
             ".control",
@@ -258,28 +293,51 @@ class Bench:
             "set wr_vecnames",
             "option temp=%g" % temp_c,
             "save v(vref) v(xdut.ph1)",
-            "tran %.6g %.6g uic" % (TRAN_STEP_S, self.t_sim),
+            "tran %.6g %.6g%s" % (TRAN_STEP_S, t_sim, "" if ic else " uic"),
+            "wrnodev %s" % (self.workdir / (name + ".state")),
             "wrdata %s v(vref) v(xdut.ph1)" % (self.workdir / (name + ".dat")),
+            "rusage time",
             ".endc",
             ".end",
         ]
         return "\n".join(lines) + "\n"
 
-    def vref(self, code, temp_c):
-        key = (code, temp_c)
-        if key in self.cache:
-            return self.cache[key]
-        name = "trim_c%02d_t%s" % (code, ("%g" % temp_c).replace("-", "m").replace(".", "p"))
+    def op_deck(self, code, temp_c, name):
+        lines = self._head("TUNREF trim bench: frozen loop's operating point, code %d at %g C" % (code, temp_c))
+        lines += [
+            ".include %s" % self.frozen,
+            "* the loop closed at DC, choppers straight, notch switches closed (benches/frozen_wiring.inc)",
+            "x1 VDD 0 T0 T1 T2 T3 T4 T5 VREF VG VG tunref_frozen chop=1",
+            "vvdd VDD 0 dc %.6g" % self.vdd]
+        lines += self._bits(code)
+        lines += [
+            ".nodeset v(VREF)=%.6g" % VREF_NOM_V,
+            ".control",
+            "set num_threads=1",
+            "option temp=%g" % temp_c,
+            "op",
+            "wrnodev %s" % (self.workdir / (name + ".state")),
+            "rusage time",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    # ---- runs ----
+    def _ngspice(self, deck_text, name, temp_c):
         deck_path = self.workdir / (name + ".sp")
         log_path = self.workdir / (name + ".log")
-        dat_path = self.workdir / (name + ".dat")
-        if dat_path.exists():
-            dat_path.unlink()
-        deck_path.write_text(self.deck(code, temp_c, name))
+        for ext in (".dat", ".state"):
+            old = self.workdir / (name + ext)
+            if old.exists():
+                old.unlink()
+        deck_path.write_text(deck_text)
         with open(log_path, "w") as log:
             rc = subprocess.call([NGSPICE, "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                                  cwd=str(self.workdir))
         text = log_path.read_text(errors="replace")
+        self.cpu_s += sum(float(x) for x in re.findall(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", text))
+        self.runs += 1
         if rc != 0:
             raise SimError("ngspice exited with %d on %s (see %s)" % (rc, deck_path.name, log_path.name))
         for pat in (r"(?im)^\s*error\b", r"(?i)timestep too small", r"(?i)simulation\(s\) aborted",
@@ -289,6 +347,103 @@ class Bench:
         temps_seen = [float(x) for x in re.findall(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", text)]
         if not temps_seen or any(abs(t - temp_c) > 1e-6 for t in temps_seen):
             raise SimError("%s: the analysis ran at %s C, not at %g C" % (deck_path.name, temps_seen, temp_c))
+        state = self.workdir / (name + ".state")
+        if not state.is_file():
+            raise SimError("%s: no state written (%s)" % (deck_path.name, state.name))
+        return state
+
+    @staticmethod
+    def _read_state(path):
+        nodes = {}
+        for line in Path(path).read_text(errors="replace").splitlines():
+            m = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
+            if m:
+                nodes[m.group(1).lower()] = float(m.group(2))
+        if not nodes:
+            raise SimError("%s holds no node voltage" % Path(path).name)
+        return nodes
+
+    def op(self, code, temp_c):
+        """The frozen loop's node voltages at (code, temp), named as in the product's transient (xdut.*)."""
+        key = (code, temp_c)
+        if key not in self.ops:
+            name = "op_c%02d_t%s" % (code, _tname(temp_c))
+            raw = self._read_state(self._ngspice(self.op_deck(code, temp_c, name), name, temp_c))
+            if "vref" not in raw or not abs(raw["vref"] - VREF_NOM_V) <= 0.03 * VREF_NOM_V:
+                raise SimError("%s: the frozen loop's operating point is not the live one (VREF %s V)"
+                               % (name, raw.get("vref")))
+            nodes = {"vref": raw["vref"], "xdut.vg": raw["vg"]}
+            for node, v in raw.items():
+                if node.startswith("x1."):
+                    nodes["xdut." + node[3:]] = v
+            self.ops[key] = nodes
+        return self.ops[key]
+
+    def _warm_ic(self, src_key, code, temp_c, name, shift=True):
+        """.ic lines for a warm start at (code, temp) from the end state of reading src_key: the product's
+        nodes as they were, plus the change of the frozen loop's operating point on every node it shares; the
+        clock generator's nodes (and the choppers' phases) keep their state."""
+        state = self._read_state(self.states[src_key])
+        old = self.op(*src_key) if shift else {}
+        new = self.op(code, temp_c) if shift else {}
+        lines = ["* warm start for code %d at %g C from the state of code %d at %g C (written by tunref.trim)"
+                 % (code, temp_c, src_key[0], src_key[1])]
+        for node, v in sorted(state.items()):
+            if not (node.startswith("xdut.") or node == "vref"):
+                continue                     # sources' nodes: the deck drives them
+            if node in old and node in new:
+                v += new[node] - old[node]
+            lines.append(".ic v(%s) = %.9g" % (node, v))
+        path = self.workdir / (name + ".ic")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def _source(self, code, temp_c):
+        """The earlier reading to start from: the same temperature if any, then the nearest code."""
+        return min(self.states, key=lambda k: (abs(k[1] - temp_c), abs(k[0] - code)))
+
+    def vref(self, code, temp_c):
+        key = (code, temp_c)
+        if key in self.cache:
+            return self.cache[key]
+        base = "trim_c%02d_t%s" % (code, _tname(temp_c))
+        if not self.states:
+            self.cold_phase = True
+            t_first = self.t_ramp + SETTLE_COLD_S
+            periods = WINDOW_PERIODS
+            name, ic = base, None
+        else:
+            self.cold_phase = False
+            t_first = WARM_SETTLE_S
+            periods = WINDOW_PERIODS
+            name = base
+            ic = self._warm_ic(self._source(code, temp_c), code, temp_c, name)
+        for extension in range(MAX_EXTENSIONS + 1):
+            # two windows of whole periods, then 3/8 of a period: no window edge on a clock edge or the last point
+            t_sim = self._t_end(t_first + 2 * periods * self.t_chop + 0.375 * self.t_chop)
+            w_end = t_sim - 0.375 * self.t_chop
+            last, prev = self._reading(code, temp_c, name, t_sim, ic, w_end, periods)
+            self.states[key] = self.workdir / (name + ".state")
+            settled = abs(last - prev) <= SETTLED_TOL_V
+            print("trim: corner %s seed %s, code %d at %g C%s: VREF %.6f V (previous window %+.3f mV)%s"
+                  % (self.corner, self.seed, code, temp_c, " (continued)" if extension else
+                     (" (cold)" if ic is None else " (warm)"), last, (prev - last) * 1e3,
+                     "" if settled else ", not settled"))
+            sys.stdout.flush()
+            if settled:
+                self.cache[key] = last
+                return last
+            # continue from its own end state, no prediction: only the time is missing
+            self.cold_phase = False
+            t_first, periods = WARM_SETTLE_S, WINDOW_PERIODS
+            name = "%s_x%d" % (base, extension + 1)
+            ic = self._warm_ic(key, code, temp_c, name, shift=False)
+        raise SimError("%s: VREF not settled after %d continuations, the last two windows differ by %.3f mV"
+                       % (base, MAX_EXTENSIONS, (last - prev) * 1e3))
+
+    def _reading(self, code, temp_c, name, t_sim, ic, w_end, periods):
+        self._ngspice(self.deck(code, temp_c, name, t_sim, ic), name, temp_c)
+        dat_path = self.workdir / (name + ".dat")
         try:
             w = read_wrdata(str(dat_path))
             t, v, ph1 = w["time"], w["v(vref)"], w["v(xdut.ph1)"]
@@ -296,24 +451,21 @@ class Bench:
             raise SimError("%s: waveform %s not written" % (dat_path.name, e))
         except BenchFailure as e:
             raise SimError(str(e))
-        if t[-1] < self.t_sim * (1 - 1e-6):
-            raise SimError("%s: the transient stopped at %.3g s of %.3g s" % (deck_path.name, t[-1], self.t_sim))
-        t_last = self.t_stop - WINDOW_PERIODS * self.t_chop
-        t_prev = t_last - WINDOW_PERIODS * self.t_chop
+        if t[-1] < t_sim * (1 - 1e-6):
+            raise SimError("%s: the transient stopped at %.3g s of %.3g s" % (name, t[-1], t_sim))
+        t_last = w_end - periods * self.t_chop
+        t_prev = t_last - periods * self.t_chop
         try:
-            check_alive(t, v, ph1, self.vdd, t_prev, self.t_chop, 2 * WINDOW_PERIODS)
-            last = window_mean(t, v, t_last, self.t_chop, WINDOW_PERIODS)
-            prev = window_mean(t, v, t_prev, self.t_chop, WINDOW_PERIODS)
+            check_alive(t, v, ph1, self.vdd, t_prev, self.t_chop, 2 * periods)
+            last = window_mean(t, v, t_last, self.t_chop, periods)
+            prev = window_mean(t, v, t_prev, self.t_chop, periods)
         except BenchFailure as e:
-            raise SimError("%s: %s" % (deck_path.name, e))
-        if abs(last - prev) > SETTLED_TOL_V:
-            raise SimError("%s: VREF not settled, the last two %d-period windows differ by %.3f mV"
-                           % (deck_path.name, WINDOW_PERIODS, (last - prev) * 1e3))
-        print("trim: corner %s seed %s, code %d at %g C: VREF %.6f V (previous window %+.3f mV)"
-              % (self.corner, self.seed, code, temp_c, last, (prev - last) * 1e3))
-        sys.stdout.flush()
-        self.cache[key] = last
-        return last
+            raise SimError("%s: %s" % (name, e))
+        return last, prev
+
+
+def _tname(temp_c):
+    return ("%g" % temp_c).replace("-", "m").replace(".", "p")
 
 
 def _say_failure(msg):
@@ -324,6 +476,7 @@ def _say_failure(msg):
 
 def main(argv=None):
     root = Path(__file__).resolve().parent.parent
+    bench = None
     try:
         bench = Bench(root)
         result = search(lambda code: bench.vref(code, bench.t_trim))
@@ -335,8 +488,13 @@ def main(argv=None):
             sweep[temp_c] = bench.vref(result.code, temp_c)
         inaccuracy, drift = figures(sweep, temps)
     except (TrimError, SimError) as e:
+        if bench is not None:
+            print("trim: ngspice analysis CPU time %.1f s over %d runs (for the CPU table of make test)"
+                  % (bench.cpu_s, bench.runs))
         _say_failure(e)
         return 1
+    print("trim: ngspice analysis CPU time %.1f s over %d runs (for the CPU table of make test)"
+          % (bench.cpu_s, bench.runs))
     print("inaccuracy_pct = %.4f" % inaccuracy)
     print("drift_ppm = %.3f" % drift)
     print("code = %d" % result.code)
