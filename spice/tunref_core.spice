@@ -1,22 +1,30 @@
-* tunref_core: Kuijk bandgap core of TUNREF (SKY130, res_high_po ratio resistors, pnp_05v5 1:8).
+* tunref_core: Kuijk bandgap core of TUNREF (SKY130, res_high_po ratio resistors, pnp_05v5 4:36).
 *
 * VREF -> R3 -> VBG, R4 from VBG to VSS: VREF = VBG + R3*(VBG/R4 + I_legs).
-* From VBG two equal legs: R2a -> SAI -> Q1 (one pnp, diode), and R2b -> TTOP, the trim network (cell
-* tunref_trim, TTOP..TBOT), R1 -> Q2 (eight pnp, each its own instance). The loop (OTA through the choppers)
-* forces SA = SB (the selected tap); then dVbe = Vt*ln(8*Ia/Ib) lies across R1 plus the part of the trim
-* network below the tap, and the PTAT current through R2 adds to Vbe. Design figures at tt, code 32, ideal
-* amplifier (bench core_ideal.sp): legs 2.6 uA each at 27 C, R4 2.2 uA, 7.3 uA in all (6.3 at -40 C, 8.5 at
-* 125 C); zero TC at 39 C; bow over -40..125 C 4.06 mV, with VREF(27 C) 1.95 mV above its centre; VREF(27 C)
-* 1.2515 V, near the trim target 1.250 V + 1.95 mV (1.2527 at ss_cold, 1.2503 at ff_hot).
+* From VBG two equal legs: R2a -> SAI -> Q1 (four pnp units, diode), and R2b -> TTOP, the trim network (cell
+* tunref_trim, TTOP..TBOT), R1 -> Q2 (36 pnp units). The loop (OTA through the choppers) forces SA = SB (the
+* selected tap); then dVbe = Vt*ln(9*Ia/Ib) lies across R1 plus the part of the trim network below the tap,
+* and the PTAT current through R2 adds to Vbe.
+* Figures, ideal amplifier, code 32 (bench core_ideal, `signoff sim signoff/tunref_core.toml core_ideal
+* --schematic`, each corner at its own temperature): VREF 1.2521 V at tt (27 C), 1.2503 V at ss_cold (-40 C),
+* 1.2452 V at ff_hot (125 C); at tt a leg carries 2.73 uA, the core draws 7.64 uA in all (so R4 2.18 uA), and
+* Q1's Vbe is 0.670 V; 5.86 uA in all at ss_cold, 10.36 uA at ff_hot. Bow of VREF(T) at code 32 (bench bow,
+* `signoff sim signoff/tunref.toml bow --corner tt`): 5.39 mV over -40..125 C, peak at 30 C, VREF(27 C)
+* 2.68 mV above the bow's centre, so the trim target is 1.250 V + 2.68 mV (design review R9).
+* What one PTAT trim leaves of mismatch (bench tilt, `signoff sim signoff/tunref.toml tilt --corner tt
+* --samples 20`, continuous trim): the spread (sigma) of VREF(-40 C) - VREF(27 C) is 0.42 mV, of VREF(125 C) -
+* VREF(27 C) 0.80 mV; with one Q1 unit and eight Q2 (the core of commit 904ea49, trimmed to its own target,
+* 1.250 V + 1.94 mV) the same bench gave 0.72 and 1.35 mV. It comes from the pnp units (review R17): see Q1.
 *
 * Resistors: res_high_po, one width (1.41 um, a kit generator width), all ratio resistors (R1, R2a, R2b, R3,
-* R5) from one unit segment U (l=4.545 um, 1326 ohm at 27 C) so that their ratios track in process
-* and temperature; R4 from a long segment (l=66.83 um, 15.7 kohm): R4 sets only VBG*R3/R4 (about 1.7% of
-* VREF), so its head/body mix matters little, and its segment length was the fine knob for VREF at code 32.
-* Unit counts were chosen so that R2/R1 and R3/R1 are ratios of whole units (140:15:7); the trim string's
-* spare ends absorb the rest. Each segment is its own instance, so each draws its own mismatch.
+* R5) from one unit segment U (l=4.545 um; the kit's generator draws 4.55 um) so that their ratios track in
+* process and temperature; R4 from a long segment (l=66.83 um): R4 sets only VBG*R3/R4 (R3/R4 = 1.7% of VREF),
+* so its head/body mix matters little. Unit counts were chosen so that R2/R1 and R3/R1 are ratios of whole
+* units (140:15:7); the trim string's spare ends put the trim target at code 32. Each segment is its own
+* instance, so each draws its own mismatch. Resistor mismatch leaves trimmed VREF(T) nearly unchanged: it
+* moves the PTAT gain, which the trim restores (review R17).
 .subckt tunref_core VREF SA TTOP TBOT VSS
-* R3: 7 units, 9.28 kohm. Sets VREF - VBG (about 80 mV, partly PTAT through I_legs).
+* R3: 7 units. Sets VREF - VBG = R3*(VBG/R4 + I_legs): a constant part through R4, a PTAT part through the legs.
 xr3_u0 VREF r3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 1/7
 xr3_u1 r3_1 r3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 2/7
 xr3_u2 r3_2 r3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 3/7
@@ -24,7 +32,7 @@ xr3_u3 r3_3 r3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 4/7
 xr3_u4 r3_4 r3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 5/7
 xr3_u5 r3_5 r3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 6/7
 xr3_u6 r3_6 VBG VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R3 unit 7/7
-* R4: 35 long segments, 549 kohm, about 2.2 uA. Scales VBG by (1 + R3/R4).
+* R4: 35 long segments. Scales VBG by (1 + R3/R4); its current is VBG/R4 (2.18 uA at tt, core_ideal above).
 xr4_u0 VBG r4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 1/35
 xr4_u1 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 2/35
 xr4_u2 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 3/35
@@ -60,7 +68,7 @@ xr4_u31 r4_31 r4_32 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 32
 xr4_u32 r4_32 r4_33 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 33/35
 xr4_u33 r4_33 r4_34 VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 34/35
 xr4_u34 r4_34 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=66.83 $ R4 segment 35/35
-* R2a, R2b: 140 units each, 185.6 kohm: about 2.6 uA a leg at 27 C (VBG - Vbe = 0.48 V).
+* R2a, R2b: 140 units each; they set the leg current (2.73 uA at tt, core_ideal above).
 xr2a_u0 VBG r2a_1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2a unit 1/140
 xr2a_u1 r2a_1 r2a_2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2a unit 2/140
 xr2a_u2 r2a_2 r2a_3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2a unit 3/140
@@ -341,7 +349,7 @@ xr2b_u136 r2b_136 r2b_137 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2b uni
 xr2b_u137 r2b_137 r2b_138 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2b unit 138/140
 xr2b_u138 r2b_138 r2b_139 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2b unit 139/140
 xr2b_u139 r2b_139 TTOP VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R2b unit 140/140
-* R1: 15 units, 19.89 kohm, plus the trim network below the tap (0.3 to 2.7 kohm).
+* R1: 15 units, plus the part of the trim network below the tap.
 xr1_u0 TBOT r1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 1/15
 xr1_u1 r1_1 r1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 2/15
 xr1_u2 r1_2 r1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 3/15
@@ -357,24 +365,61 @@ xr1_u11 r1_11 r1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 12/15
 xr1_u12 r1_12 r1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 13/15
 xr1_u13 r1_13 r1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 14/15
 xr1_u14 r1_14 E2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R1 unit 15/15
-* Q1: one pnp_05v5 W3p40L3p40, diode (base and collector = substrate to VSS); the centre of the 3x3 array.
-xq1 VSS VSS SAI sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q1: unit emitter, 1x
-* Q2: eight units in parallel, each its own instance so each draws its own Is/beta mismatch (1:8 ratio).
-xq2_0 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 1/8, dVbe = Vt*ln 8 = 54 mV
-xq2_1 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 2/8, dVbe = Vt*ln 8 = 54 mV
-xq2_2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 3/8, dVbe = Vt*ln 8 = 54 mV
-xq2_3 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 4/8, dVbe = Vt*ln 8 = 54 mV
-xq2_4 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 5/8, dVbe = Vt*ln 8 = 54 mV
-xq2_5 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 6/8, dVbe = Vt*ln 8 = 54 mV
-xq2_6 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 7/8, dVbe = Vt*ln 8 = 54 mV
-xq2_7 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 8/8, dVbe = Vt*ln 8 = 54 mV
-* R5: replica source resistance in series with SA (30 units, 39.8 kohm); it carries no DC current.
-* SB sees R1 and Q2 (and R2b) through the string and six series tree gates; SA sees Q1's 1/gm (9.7 kohm) only.
-* At 1 kHz (bench zsrc.sp) SB sees 42 kohm at codes 0 and 63 and 57 kohm at code 32 (tt; the string's share is
-* largest mid-string), of which the gates are 7.5 kohm; R5 puts SA at 49 kohm, the middle of that range, so the
-* two chopper inputs differ by at most 8 kohm at tt (R5 of the review). R5 is poly like R1, R2 and the string,
-* so it tracks their process and temperature; it does not track the gates' on-resistance, which is higher at
-* ss and cold (SA 54, SB 63..79 kohm at ss_cold) and lower at ff and hot (SA 45, SB 37..50 kohm at ff_hot).
+* Q1: four pnp_05v5 W3p40L3p40 units in parallel, diode (base and collector = substrate to VSS). Four, not one
+* (review R17): the kit ties each unit's XTI to its Is mismatch (xti = 5*(1 + mm_is)), which bends VREF(T) in a
+* way one PTAT trim cannot remove; Q1's error enters VREF with the whole gain 1 + G (G = VREF's PTAT part over
+* dVbe, about 11) and Q2's with G averaged over its units, so Q1 sets most of it, and four units halve Q1's share
+* (bench tilt, figures above). More units at the same leg currents lower the current density, which adds some
+* curvature (the bow above, 5.39 mV; 4.06 mV with one unit, the same bench on the core of 904ea49). Each unit
+* is its own instance.
+xq1_0 VSS VSS SAI sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q1 unit 1/4, a quarter of the leg current
+xq1_1 VSS VSS SAI sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q1 unit 2/4, a quarter of the leg current
+xq1_2 VSS VSS SAI sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q1 unit 3/4, a quarter of the leg current
+xq1_3 VSS VSS SAI sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q1 unit 4/4, a quarter of the leg current
+* Q2: 36 units in parallel, 1:9 against Q1, each its own instance. 1:9 rather than 1:8: at a quarter of the old
+* current density Vbe is Vt*ln 4 lower, and G*Vt*ln(9/8) more PTAT restores most of it, so the resistors stay
+* as they were; the trim cell's taps took up the rest (code 32 at the trim target).
+xq2_0 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 1/36, dVbe = Vt*ln 9
+xq2_1 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 2/36, dVbe = Vt*ln 9
+xq2_2 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 3/36, dVbe = Vt*ln 9
+xq2_3 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 4/36, dVbe = Vt*ln 9
+xq2_4 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 5/36, dVbe = Vt*ln 9
+xq2_5 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 6/36, dVbe = Vt*ln 9
+xq2_6 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 7/36, dVbe = Vt*ln 9
+xq2_7 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 8/36, dVbe = Vt*ln 9
+xq2_8 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 9/36, dVbe = Vt*ln 9
+xq2_9 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 10/36, dVbe = Vt*ln 9
+xq2_10 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 11/36, dVbe = Vt*ln 9
+xq2_11 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 12/36, dVbe = Vt*ln 9
+xq2_12 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 13/36, dVbe = Vt*ln 9
+xq2_13 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 14/36, dVbe = Vt*ln 9
+xq2_14 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 15/36, dVbe = Vt*ln 9
+xq2_15 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 16/36, dVbe = Vt*ln 9
+xq2_16 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 17/36, dVbe = Vt*ln 9
+xq2_17 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 18/36, dVbe = Vt*ln 9
+xq2_18 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 19/36, dVbe = Vt*ln 9
+xq2_19 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 20/36, dVbe = Vt*ln 9
+xq2_20 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 21/36, dVbe = Vt*ln 9
+xq2_21 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 22/36, dVbe = Vt*ln 9
+xq2_22 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 23/36, dVbe = Vt*ln 9
+xq2_23 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 24/36, dVbe = Vt*ln 9
+xq2_24 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 25/36, dVbe = Vt*ln 9
+xq2_25 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 26/36, dVbe = Vt*ln 9
+xq2_26 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 27/36, dVbe = Vt*ln 9
+xq2_27 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 28/36, dVbe = Vt*ln 9
+xq2_28 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 29/36, dVbe = Vt*ln 9
+xq2_29 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 30/36, dVbe = Vt*ln 9
+xq2_30 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 31/36, dVbe = Vt*ln 9
+xq2_31 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 32/36, dVbe = Vt*ln 9
+xq2_32 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 33/36, dVbe = Vt*ln 9
+xq2_33 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 34/36, dVbe = Vt*ln 9
+xq2_34 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 35/36, dVbe = Vt*ln 9
+xq2_35 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ Q2 unit 36/36, dVbe = Vt*ln 9
+* R5: replica source resistance in series with SA (30 units); it carries no DC current. SB sees R1 and Q2 (and
+* R2b) through the string and six series tree gates, SA only Q1's 1/gm (Vt over the leg current): R5 brings SA's
+* source impedance into the range SB's spans over the codes, so both chopper inputs see alike impedances (design
+* review R5). R5 is poly like R1, R2 and the string, so it tracks their process and temperature; it does not
+* track the gates' on-resistance, which is higher at ss and cold and lower at ff and hot.
 xr5_u0 SAI r5_1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R5 unit 1/30
 xr5_u1 r5_1 r5_2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R5 unit 2/30
 xr5_u2 r5_2 r5_3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.545 $ R5 unit 3/30

@@ -13,10 +13,10 @@ import sys
 
 
 def vref_model(code, temp_c):
-    # 1.2 mV a code, code 32 reads 1.2515 V at 27 C; a 4 mV bow peaking at 39 C; the PTAT trim tilts with code
-    bow = -4.0e-3 * ((temp_c - 39.0) / 85.0) ** 2
+    # 1.2 mV a code, code 32 reads 1.2522 V at 27 C; a 5.4 mV bow peaking at 30 C; the PTAT trim tilts with code
+    bow = -5.4e-3 * ((temp_c - 30.0) / 95.0) ** 2
     tilt = 1.2e-3 * (code - 32) * (temp_c - 27.0) / 300.0
-    return 1.2515 + 1.2e-3 * (code - 32) + bow - (-4.0e-3 * ((27.0 - 39.0) / 85.0) ** 2) + tilt
+    return 1.2522 + 1.2e-3 * (code - 32) + bow - (-5.4e-3 * ((27.0 - 30.0) / 95.0) ** 2) + tilt
 
 
 def main():

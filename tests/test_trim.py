@@ -1,5 +1,7 @@
 """Tests of the trim-code search (tunref.trim): synthetic VREF(code) ladders and VREF(T) sweeps in tests/cases/
-with a known best code or known figures, and garbled sweeps that must be refused (review R8, R12). The
+with a known best code or known figures, and garbled sweeps that must be refused (review R8, R12). The ladder
+cases carry the target they were written for (target_v: 1.25194 V, the first cut's 1.250 V + 1.94 mV); the
+search takes any target. The
 command-line main is run end to end against tests/fake_ngspice.py, a stand-in simulator."""
 
 import json
@@ -97,7 +99,7 @@ def test_non_number_reading_is_refused():
 def test_slope_limits_are_thirty_percent():
     for step, ok in ((0.85e-3, True), (0.83e-3, False), (1.55e-3, True), (1.57e-3, False)):
         def ladder(code, step=step):
-            return 1.2519 + step * (code - 32)
+            return trim.TARGET_V - 0.1e-3 + step * (code - 32)
         if ok:
             assert trim.search(ladder).code == 32
         else:
@@ -107,7 +109,7 @@ def test_slope_limits_are_thirty_percent():
 
 def test_target_constant_is_documented_offset():
     assert trim.TARGET_V == pytest.approx(1.250 + trim.TRIM_OFFSET_V)
-    assert 1.5e-3 <= trim.TRIM_OFFSET_V <= 2.5e-3
+    assert 2.0e-3 <= trim.TRIM_OFFSET_V <= 3.5e-3
 
 
 @pytest.mark.parametrize("case", _load("sweep"))
@@ -161,8 +163,8 @@ def test_main_prints_three_figures(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     figs = _figures(r.stdout)
     assert set(figs) == {"inaccuracy_pct", "drift_ppm", "code"}
-    assert int(figs["code"]) == 32          # the fake reads 1.2515 V at 32, 1.2527 at 33; target 1.25195
-    # the fake's VREF(T) at code 32: a 4 mV bow, 27 C 0.04 mV below the target's offset
+    assert int(figs["code"]) == 32          # the fake reads 1.2522 V at 32, 1.2534 at 33; target 1.25268
+    # the fake's VREF(T) at code 32: a 5.4 mV bow peaking at 30 C
     assert 0.05 < float(figs["inaccuracy_pct"]) < 0.3
     assert 5 < float(figs["drift_ppm"]) < 30
     # the first reading starts cold (uic, supply ramp); every later one warm, from an .ic state and no uic
@@ -178,8 +180,8 @@ def test_main_prints_three_figures(tmp_path):
     assert ".include %s" % (ROOT / "spice" / "tunref.spice") in deck
     lines = [l for l in deck.splitlines() if l.startswith(".include")]
     assert lines[0].endswith("header.spice") and lines[1].endswith("cells.spice")
-    assert not (tmp_path / "run" / "trim_c32_t0.sp").exists()   # four temperatures: -40, 27, 40 (peak), 125
-    assert (tmp_path / "run" / "trim_c32_t40.sp").exists()
+    assert not (tmp_path / "run" / "trim_c32_t0.sp").exists()   # four temperatures: -40, 27, 30 (peak), 125
+    assert (tmp_path / "run" / "trim_c32_t30.sp").exists()
 
 
 def test_main_refuses_netlist_without_drawn_block(tmp_path):

@@ -13,7 +13,7 @@ readings are not monotonic in code, when the slope lies outside 1.2 mV/code +-30
 
 Run as `python3 -m tunref.trim` (signoff's `trim` bench, in the project root) it simulates the whole reference
 in ngspice through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (which must hold the drawn blocks, review R22), trims it
-at $SIGNOFF_T_TRIM, reads VREF at the chosen code at t_min, t_trim, the bow's peak (40 C) and t_max, and prints
+at $SIGNOFF_T_TRIM, reads VREF at the chosen code at t_min, t_trim, the bow's peak (30 C) and t_max, and prints
 exactly three figures:
 
   inaccuracy_pct = max |VREF(T) - 1.25 V| / 1.25 V * 100
@@ -42,14 +42,14 @@ VREF_NOM_V = 1.250           # V, the specification's output
 # The bow's 27 C offset (review R9). The pnp's XTI = 5 leaves VREF(T) a bow even at its best PTAT setting, so a
 # trim to exactly 1.250 V at 27 C would leave the whole curve low. Derivation, from the core with an ideal
 # amplifier forcing SA = SB (bench bow: tunref_core + tunref_trim at code 32, VREF every 5 C from -40 to 125 C,
-# `signoff sim signoff/tunref.toml bow --corner C`): the bow is 4.06 mV at tt (4.05 at ss_cold, 4.09 at ff_hot),
-# peaking at 39.2 C, and VREF(27 C) lies 1.938 mV (1.939, 1.943) above the bow's centre (max + min) / 2.
-# Trimming VREF(27 C) to 1.250 V + 1.94 mV puts that centre on 1.250 V, so the curvature error is +-2.0 mV at
-# every corner.
-TRIM_OFFSET_V = 1.94e-3
+# `signoff sim signoff/tunref.toml bow --corner C`, with the 4:36 pnp array of review R17): the bow is 5.39 mV at
+# tt (5.33 at ss_cold, 5.43 at ff_hot), peaking at 30 C (30, 29.2), and VREF(27 C) lies 2.683 mV (2.653, 2.709)
+# above the bow's centre (max + min) / 2. Trimming VREF(27 C) to 1.250 V + 2.68 mV puts that centre on 1.250 V,
+# so the curvature error is +-2.7 mV at every corner.
+TRIM_OFFSET_V = 2.68e-3
 
 TARGET_V = VREF_NOM_V + TRIM_OFFSET_V
-STEP_NOM_V = 1.2e-3          # V a code, the ladder's design step (1.2015 mV at tt, 1.196 ss_cold, 1.213 ff_hot)
+STEP_NOM_V = 1.2e-3          # V a code, the ladder's design step (1.28 mV at tt with the R17 core, inside +-30%)
 STEP_TOL = 0.30              # the slope through the two probes must lie within +-30% of the design step
 CODE_MIN, CODE_MAX = 0, 63
 PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them meets the ladder within 0.24 LSB
@@ -71,10 +71,11 @@ MAX_EXTENSIONS = 2           # a reading not settled continues warm from its own
 SETTLED_TOL_V = 0.1e-3       # two successive windows agree within 0.1 mV (0.08 LSB)
 T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_RAMP is not given
 # Temperatures besides t_min, t_trim and t_max: the bow's peak. The bow bench (ideal amplifier, code 32) shows a
-# single peak, at 39.2 C at tt, between 27 and 50 C; a curve with one peak has its largest value at the peak and
-# its smallest at an end, so these four temperatures hold the box. A mismatch tilt moves the peak a few degrees:
-# VREF there exceeds VREF(40 C) by a * dT^2 with a = 4.06 mV / 82.5^2 C^2, 0.06 mV at 10 C away.
-PEAK_TEMP_C = 40.0
+# single peak between 27 and 50 C at every corner (30 C at tt and ss_cold, 29.2 C at ff_hot); a curve with one
+# peak has its largest value at the peak and its smallest at an end, so these four temperatures hold the box. A
+# mismatch tilt moves the peak a few degrees: VREF there exceeds VREF(30 C) by a * dT^2, with a = 5.39 mV / 95^2
+# C^2 = 0.6 uV/C^2 (the bow over the 95 C from the peak to 125 C), 0.06 mV at 10 C away.
+PEAK_TEMP_C = 30.0
 TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
 # The drawn blocks: signoff puts them, extracted, in $SIGNOFF_NETLIST (the bench's `cell`); the search refuses to
 # run on a netlist that lacks one of them (review R22), since it would then trim a schematic in their place.

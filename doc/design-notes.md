@@ -158,3 +158,78 @@ above the OTA's high-gain output range (0.125 Gohm of output resistance there, a
 125 C and the lowest supply the OTA's output cascodes leave too little headroom above VG. Fix, for the corners
 step: more output headroom in the OTA at ff_hot, or a lower VG there (a follower with more |VGS|), within the
 ss_cold margin of 100 mV below.
+
+## Corners step: the sign-off's cost
+
+**A trim run cost 18 CPU-minutes.** In the CI run of commit 904ea49 the trim bench's 23 runs took about 420 of
+the sign-off's 620 CPU-minutes: each of a run's 9 readings was a transient from every node at 0, 150 us of
+start-up and settling before two 4-period windows, and the time-step guards doubled its time points. Fix (review
+R15): the guards went with the latch fix (below); the readings are four temperatures (-40, 27, the bow's peak
+40 C, 125 C) instead of six, since the `bow` bench shows one peak between 27 and 50 C; only a run's first
+reading starts cold, and each later one starts warm from the state of a reading before it (ngspice's `wrnodev`
+after the transient, every node including the clock generator's latches, read back as `.ic` without `uic`, the
+clock restarted at the phase of the state). A warm start alone still left the change to settle: from the state
+at 27 C a reading at 125 C started at 1159.7 mV and was still moving 0.9 mV a period after 70 us, and a code step
+from 32 to 48 rose 0.13 mV a period after 70 us (scratch decks at tt). So the change is predicted too: the frozen
+loop (benches/frozen_wiring.inc) is solved at DC at the old and the new setting, and the difference is added to
+every analog node of the state. Then the first period's mean lay within 0.005 mV of the settled value for a
+code step (32 to 48) and for -40 C, and within 0.13 mV at 125 C (scratch decks at tt, ngspice 45). The trim
+at tt (`signoff sim signoff/tunref.toml trim --corner tt --samples 0`, schematic, before the latch fix) then took
+154 s of CPU instead of about 18 minutes, and kept the same code, 32.
+
+**A warm start for the steady-state decks stalled in its operating point.** The same prediction tried for the
+deck benches (offset, ripple, line, step, idd: the frozen loop's operating point as `.ic`, no earlier
+transient) had no state for the clock generator. Without `uic` the initial operating point, with the clock
+generator's latches and its new missing-clock ramps free, went into gmin stepping and took 380 s, and the
+chopper did not toggle afterwards; with `uic` (nodes without `.ic` at 0) VREF jumped to 1.55 V at the start and
+was still 10 mV high after 60 us (ripple and offset decks at tt, scratch). Fix: those decks stay cold, every
+node from 0, with windows moved in from 200 us to 120 us after the start (130 us for the offset's microvolts) and
+4 periods long instead of 10; only the trim's later readings, which have a whole earlier state, start warm.
+
+**The R10 goal that signoff run could not bind.** A `[[goal]]` on the ripple bench's second figure ended in error
+in every run (signoff keeps only rows' figures), so a 'tool:' pending row and an own script stood in for it.
+Fix (review R19): the bound is a row of the project's own configuration, `residual_3sigma` (at most 60 uV, every
+corner), and the goal, its pending row and the script are gone.
+
+**The held-chopper fault, aimed at the residual row, gave no figure.** With the input chopper held straight in
+the wiring (the chopper is drawn now, so a patch of its schematic would change nothing the rows simulate, review
+R21), the ripple bench refused its run: VREF 1.1987 V over the window, outside R8's 3% alive window (patched
+copy, `ripple` at tt). Cause: the bench puts 10 mV inside the choppers on purpose, and once chopping fails the
+loop settles up to 11.6 times that away (116 mV); a refused run is an error, which signoff does not count as a
+catch. Fix: the ripple bench's alive window is R8's 3% widened by that shift, 12.3%; a dead reference (0 V, or
+the bandgap's other solution near 0.4 V) still lies far outside it, and every other bench keeps 3%.
+
+## Corners step: the drawn core and chopper, and where the accuracy goes (R17)
+
+**The trimmed curve tilted in some samples: the pnp units.** The worst of 20 trim samples at tt read 0.392%, its
+VREF(T) tilted against a middle sample's (+1.2 mV at -40 C, -2.5 mV at 125 C). The `tilt` bench (core and trim
+cell, ideal amplifier, continuous trim at 27 C, `signoff sim signoff/tunref.toml tilt --corner tt --samples 20`)
+found the same in its sample 4 (+1.40 / -2.74 mV). Rerun with one class of mismatch off at a time (each class's
+`mult` raised so that the kit's mismatch term vanishes, scratch decks): pnp units off, +0.007 / +0.017 mV; ratio
+resistors, R4, trim resistors or trim switches off, unchanged (+1.40 / -2.72 to -2.77 mV). Over the 20 samples
+the rms tilt was 0.73 / 1.37 mV with all mismatch on and 0.03 / 0.09 mV with the pnp units off. Cause: the kit
+ties each pnp unit's XTI to its saturation-current mismatch (XTI = 5 (1 + mm_is)), which bends VREF(T) in a way
+a PTAT trim cannot remove, and Q1 was a single unit whose error enters with the loop's whole gain. Fix: Q1 as 4
+units and Q2 as 36 (1:9 instead of 1:8, so the resistors stay): rms tilt 0.42 / 0.80 mV, the worst of 20 samples
+at its own best target 0.318% instead of 0.361% (tilt bench, continuous trim). The cost: a quarter of the current
+density adds curvature, the bow grows from 4.06 to 5.39 mV (bow bench at tt) and the trim target's offset from
+1.94 to 2.68 mV (tunref/trim.py). The OTA and choppers are not in that deck: the offset row's worst residual,
+39.55 uV, times 1/beta is 0.46 mV before trim, about +0.10 / -0.15 mV of tilt after it.
+Attempts on the way: 4:32 units at the same currents dropped Vbe by Vt ln 4 and moved the trim code to 65, out
+of range (fix: ratio 1:9 and the trim taps moved 15 units towards TBOT); R4 shortened to re-centre code 32
+scaled the zero-TC voltage and tilted the trimmed curve (-7.4 mV at 125 C), so it was reverted.
+
+**The chopper's bench gave no figure.** `chop_inj` printed its `.meas` results but `let` could not use them under
+`ngspice -b`. Fix: the transient and the measures run inside `.control`.
+
+**The drawn chopper's input tracks ran at one height.** The injection residual of the drawn chopper was 0.43 to
+1.09 uV (its own configuration, three corners), against about 0 on the schematic. Fix: the two input tracks swap
+heights at the cell's axis (IN jogs on metal2, IP crosses on metal3): 0.0048 to 0.0092 uV.
+
+**A layout edit deleted R5's 30 segments.** A comment replacement in the core's layout script ran on to the end of
+the cell; LVS caught it (resistor count) and the segments were restored.
+
+**Operating points found the bandgap's other solution in the R17 deck.** `op` with `.nodeset` found the 0.59 V
+solution at -40 C in 4 of 20 samples. Fix: 12 us transients from `.ic` without uic, as the bow bench does. A
+class loop in the same scratch deck ran the same class every time (ngspice's `if $x eq word` does not compare
+strings); numeric class indices fixed it.
