@@ -231,6 +231,10 @@ class Bench:
         if lacking:
             raise SimError("$SIGNOFF_NETLIST (%s) lacks %s: the trim runs on the drawn blocks, so the bench's "
                            "cell must list them all (review R22)" % (self.netlist, ", ".join(lacking)))
+        # R22: the log names the netlist the readings run on, and how much extracted wiring it carries
+        n_wire = len(re.findall(r"(?im)^\s*c\S*\s", text))
+        print("trim: drawn blocks %s from %s, with %d capacitors (extracted wiring, none on a schematic)"
+              % (", ".join(DRAWN), self.netlist, n_wire))
         if abs(self.vref_nom - VREF_NOM_V) > 1e-9:
             raise SimError("SIGNOFF_VREF_NOM %g V differs from the trim's design value %g V"
                            % (self.vref_nom, VREF_NOM_V))
