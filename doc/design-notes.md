@@ -185,6 +185,14 @@ chopper did not toggle afterwards; with `uic` (nodes without `.ic` at 0) VREF ju
 was still 10 mV high after 60 us (ripple and offset decks at tt, scratch). Fix: those decks stay cold, every
 node from 0, with windows moved in from 200 us to 120 us after the start (130 us for the offset's microvolts) and
 4 periods long instead of 10; only the trim's later readings, which have a whole earlier state, start warm.
+A second attempt built the start state from one ngspice run: a copy of the product with only the clock
+generator's outputs replaced by DC phases (so every device keeps its place in the netlist and its mismatch draw),
+two operating points (`alterparam` of the chopper state and `reset` between them) and a five-period transient for
+the clock generator's state. At tt, mismatch sample 1, the mean of the two operating points lay 0.02 mV from the
+cold run's settled VREF (1.249925 against 1.249944 V), but the clock generator, solved at DC with the rest, left its
+missing-clock hold capacitors at values that made the detector fire on every half period, and in sample 2 the
+operating point failed in gmin and source stepping (scratch runner and decks, `signoff sim ... --samples 2`).
+Not pursued further in this step: the decks stay cold.
 
 **The R10 goal that signoff run could not bind.** A `[[goal]]` on the ripple bench's second figure ended in error
 in every run (signoff keeps only rows' figures), so a 'tool:' pending row and an own script stood in for it.
