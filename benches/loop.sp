@@ -31,6 +31,9 @@ echo "op_vref_state1_v = $&vr1"
 echo "op_vref_state2_v = $&vr2"
 echo "op_vg_state1_v = $&vg1"
 echo "op_vg_state2_v = $&vg2"
+* the OTA's input common mode, for the OTA-alone bench (benches/ota_ac.sp, its vcm_ota parameter)
+let cm1 = v(x1.cip)
+echo "op_cm_state1_v = $&cm1"
 ac dec 40 0.1 100meg
 let lg1 = -v(vgn1)/v(vgf1)
 let lg2 = -v(vgn2)/v(vgf2)
@@ -42,5 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata loop.dat db1 ph1 db2 ph2
+* ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
+rusage time
 .endc
 .end

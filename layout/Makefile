@@ -6,7 +6,7 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OUT := ../build/layout
-CELLS := tunref_core tunref_chop
+CELLS := tunref_core tunref_ota tunref_chop
 comma := ,
 empty :=
 space := $(empty) $(empty)

@@ -1,5 +1,5 @@
 # Small PNG pictures of the drawn TUNREF cells, from the GDS that Magic wrote (build/layout/).
-#   klayout -zz -r layout/png.py -rd gds_dir=build/layout -rd out_dir=doc [-rd cells=tunref_core,tunref_chop]
+#   klayout -zz -r layout/png.py -rd gds_dir=build/layout -rd out_dir=doc [-rd cells=tunref_core,tunref_ota,tunref_chop]
 # One picture a cell, doc/layout_CELL.png. Each shows the cell's drawing layers (wells, diffusion, poly,
 # resistor implant, local interconnect, metal 1 to 3) flat, at a fixed width; the labels name the ports.
 import os
@@ -7,7 +7,7 @@ import pya
 
 gds_dir = globals().get("gds_dir", "build/layout")
 out_dir = globals().get("out_dir", "doc")
-cells = globals().get("cells", "tunref_core,tunref_chop").split(",")
+cells = globals().get("cells", "tunref_core,tunref_ota,tunref_chop").split(",")
 
 # (layer, datatype, fill colour, frame colour, dither pattern index)
 LAYERS = [

@@ -5,16 +5,22 @@
 *   NB high: the reverse.  NA and NB both high (NT, start-up): all four switches closed, continuous loop.
 * Each Cs integrates exactly one chopping period, so the chopped offset current (a 100 kHz square wave) adds
 * nothing to its charge: the notch nulls the ripple at f_chop and its harmonics. Ch gives the loop a single
-* state (R1): second root -Cs/(Cs+Ch) = -0.19, f_u = gm A beta/(2 pi (2Cs+Ch)) ~ 10 kHz with 2Cs+Ch = 25.5 pF,
-* a gain of about 0.5 a period: the loop settles by e every ~15 us (see the design notes: halved from 51 pF).
+* state (R1). Sampled roots (tunref/zloop.py, loop bench): with G T the OTA's charge per period, both roots of
+* (Cs+Ch) z^2 - (Ch - G T) z - Cs lie in the unit circle; with G = 0 the second is -Cs/(Cs+Ch) = -0.17.
+* Sized for speed (R15): Cs 3, Ch 15 pF (from 4 and 17.5) raise the gain per period G T/(Cs+Ch) by 19%; the
+* slowest root over both supplies and chopper states goes from 0.62 to 0.55 (ss_cold) and the fastest stays
+* within -0.55 (ff_hot) (`signoff sim signoff/tunref.toml loop --corner C --at vdd=1.7,1.9`). It cannot go to
+* 0.3 at every corner: G spreads 1.8:1 over the corners and supplies (gm, MIM and the follower), and a slow root of 0.3 at
+* the lowest G with |root| <= 0.6 at the highest needs Cs/(Cs+Ch) <= 0.05 and G T/Cs about 15, which would swing
+* OTO by ~1 V per 10 mV of chopped offset (swing = gm Vos T/(2 Cs)), far outside the OTA's output range.
 * Ch holds VG through every swap and its ~20 ns dead time (R11): ~1 fC of switch charge moves VG by ~60 uV,
 * the same at every swap. MIM bottom plates (c1) to VSS; one instance each for simulation speed (mismatch irrelevant here).
-* MIM total 2 x 2000 + 8740 = 12,740 um^2 (budget 30,000).
+* MIM total 2 x 1500 + 7500 = 10,500 um^2 (budget 30,000).
 .subckt tunref_notch IN OUT NA NAB NB NBB VDD VSS
 *--- capacitors ------------------------------------------------------------------------------------------------
-xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ Cs1 4 pF: with Ch sets f_u ~10 kHz (gain ~0.5 a period)
-xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ Cs2 4 pF, equal to Cs1
-xch  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=93.5 l=93.5 $ Ch 17.5 pF: second root -Cs/(Cs+Ch) = -0.19, holds VG in swaps
+xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73 $ Cs1 3 pF: with Ch sets f_u ~11 kHz (gain ~0.8 a period at tt)
+xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73 $ Cs2 3 pF, equal to Cs1
+xch  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6 $ Ch 15 pF: second root -Cs/(Cs+Ch) = -0.17 at G = 0, holds VG in swaps
 *--- switches: minimum lvt transmission gates (IN and OUT at 0.35..1.2 V and 0.5..0.8 V; at mid-rail, 1.7 V,
 *    -40 C, standard-Vt pfets do not conduct). Tens of kOhm at worst: charge sharing Cs -> Ch settles with
 *    tau = R Cs Ch/(Cs+Ch) < 0.5 us of the 10 us window. Switch charge ~1 fC -> ~30 uV on Ch, the same every swap.

@@ -9,9 +9,12 @@
 * its finite output resistance (long L).
 * Mirror units are separate instances so each draws its own mismatch.
 .subckt tunref_out VG VREF IBP VDD VSS
-* follower: lvt so that VG stays in the OTA output range at ss, -40 C (R6); W=8 puts it near weak
-* inversion (gm ~90 uS at 3.5 uA: pole with 10 pF near 1.4 MHz, gain ~0.9); L=1 for low 1/f and leakage
-xmf VSS VG VREF VREF sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ W/L 8/1: Vsg 0.34..0.77 V over corners (VG table)
+* follower: lvt so that VG stays in the OTA output range at ss, -40 C (R6); W=14 puts it near weak
+* inversion (gm ~100 uS at 3.5 uA: pole with 10 pF near 1.6 MHz, gain ~0.9); L=1 for low 1/f and leakage.
+* W=14 rather than 8 (R14): VG = VREF - Vsg rises at every corner, more at 125 C than at -40 C, towards the
+* middle of the OTA's range at ss, -40 C (VG 0.517 V at 1.9 V, 77 mV above its bottom: `signoff sim
+* signoff/tunref.toml vgwin --corner ss_cold --at vdd=1.9`), while it stays inside it at ff, 125 C (0.873 V)
+xmf VSS VG VREF VREF sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ W/L 14/1, two fingers: Vsg 0.37..0.73 V over corners (vgwin bench)
 * mirror diode, 1 uA from the bias cell; lvt and W/L 2/4: Vsg ~0.7 V, Vsd(sat) ~0.15 V for 0.45 V headroom at 1.7 V
 xmd IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode unit 2/4: moderate inversion, L=4 for ro
 * thirteen output units, same size as the diode: 13 uA into VREF at 27 C

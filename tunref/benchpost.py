@@ -301,8 +301,10 @@ ROUT_MIN_OHM = 0.5e9
 
 
 def vgwin(a):
-    """Design review R6: VG at the operating point against the OTA's output range, the span of output voltage
-    around VG over which its output resistance stays at or above ROUT_MIN_OHM."""
+    """Design review R6, R14: VG at the operating point against the OTA's output range, the span of output
+    voltage around VG over which its output resistance stays at or above ROUT_MIN_OHM. The deck ramps the OTA's
+    output up from 0 to VDD and back down; the output conductance is the mean of the two ramps' -dI/dV, so that
+    a capacitance that changes with the output voltage (C(V) dV/dt changes sign with the ramp) drops out."""
     vals = _op_values()
     _check_op_alive(vals)
     if "op_vg_v" not in vals:
@@ -310,16 +312,24 @@ def vgwin(a):
     vg = vals["op_vg_v"]
     w = _waves("vgwin.dat")
     t, v, i = w["time"], _col(w, "v(vgn3)"), _col(w, "i(vout)")
-    # resample the ramp on a 10 mV grid (the transient's own points are uneven)
-    grid = [t[0] + k * (t[-1] - t[0]) / 180 for k in range(181)]
-    v = [_interp(t, v, x) for x in grid]
-    i = [_interp(t, i, x) for x in grid]
-    if not (v[0] < 0.05 and v[-1] > env_float("vdd") - 0.05):
-        raise BenchFailure("the ramp did not span 0 to VDD (%.3f to %.3f V)" % (v[0], v[-1]))
-    # output conductance -dI/dV (I flows into VOUT), central differences over +-30 mV; the notch capacitors'
-    # constant C dV/dt current drops out. Near the top of the gain g crosses zero: that counts as inside.
+    vdd = env_float("vdd")
+    kpk = max(range(len(v)), key=lambda k: v[k])
+    if not (v[0] < 0.05 and v[kpk] > vdd - 0.05 and v[-1] < 0.05):
+        raise BenchFailure("the ramp did not run 0 to VDD and back (%.3f, %.3f, %.3f V)" % (v[0], v[kpk], v[-1]))
+    tpk = t[kpk]
+    # resample each ramp on the same 10 mV grid of output voltage (time is linear in V on each ramp)
+    n = int(round(vdd / 0.01))
+    up_t = [t[0] + k * (tpk - t[0]) / n for k in range(n + 1)]
+    dn_t = [tpk + (n - k) * (t[-1] - tpk) / n for k in range(n + 1)]
+    vu, iu = [_interp(t, v, x) for x in up_t], [_interp(t, i, x) for x in up_t]
+    vd, idn = [_interp(t, v, x) for x in dn_t], [_interp(t, i, x) for x in dn_t]
+    # output conductance -dI/dV (I flows into VOUT), central differences over +-30 mV on each ramp, averaged
     h = 3
-    pts = [(v[k], -(i[k + h] - i[k - h]) / (v[k + h] - v[k - h])) for k in range(h, len(v) - h)]
+    pts = []
+    for k in range(h, n + 1 - h):
+        gu = -(iu[k + h] - iu[k - h]) / (vu[k + h] - vu[k - h])
+        gd = -(idn[k + h] - idn[k - h]) / (vd[k + h] - vd[k - h])
+        pts.append((0.5 * (vu[k] + vd[k]), 0.5 * (gu + gd)))
     gmax = 1.0 / ROUT_MIN_OHM
     k0 = min(range(len(pts)), key=lambda k: abs(pts[k][0] - vg))
     print("gout_at_vg_ns = %.4f" % (pts[k0][1] * 1e9))

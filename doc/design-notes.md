@@ -241,3 +241,38 @@ the cell; LVS caught it (resistor count) and the segments were restored.
 solution at -40 C in 4 of 20 samples. Fix: 12 us transients from `.ic` without uic, as the bow bench does. A
 class loop in the same scratch deck ran the same class every time (ngspice's `if $x eq word` does not compare
 strings); numeric class indices fixed it.
+
+## Corners step: the OTA's output range and the loop (R14, R15)
+
+**The OTA's output range ended below VG at ff, 125 C, 1.7 V (R14).** Cause: cascodes sized at W/L = 1 ran in
+strong inversion at ff, 125 C and needed about 0.28 V; with the top sources' Vsd the top of the range fell below
+VG at 1.7 V, and the nfet side limited the gain. Attempts (`signoff sim signoff/tunref.toml vgwin --corner C --at
+vdd=1.7,1.9`, and `line`): (1) wide cascodes (pfet 64/8, nfet 32/8) with the cascode bias retuned: VG back inside
+the range at ff_hot, 1.7 V (49 mV below, 96 mV above, a scratch DC sweep); (2) an input-pair cascode and wider
+tail and bias units: DC gain at 125 C about 87 to 90 dB, windows still narrow; (3) MNB3 swept (W 0.6 to 0.85) and
+the follower widened (W 11 to 14): with W 0.78 and 14, the smallest margins are 77 mV (ss_cold, 1.9 V, below VG)
+and 84 mV (ff_hot, 1.7 V, above). `line` is met at every corner: 0.017 / 0.063 / 0.041 mV at tt / ss_cold /
+ff_hot (was 2.10 mV at ff_hot; loop DC gain at ff_hot, 1.7 V 63 dB, was 47), on a scratch copy with the first
+cut's clock generator. Why the 100 mV margin stays missed: at 125 C the OTA's output resistance peaks at about
+0.9 Gohm, so its 0.5 Gohm window is only about 200 mV wide over both supplies, and the mirror must stay at
+gm/ID <= 8 at ss_cold (R7), which sets its saturation voltage near 0.46 V at ff_hot. A cascode bias whose drain
+margin grows with temperature faster than MNB3's would close it.
+
+**The new core squeezed the OTA's tail.** The 4:36 core (R17) lowered SA to 0.48 V at ff_hot, which left the tail
+node at 0.11 V (triode) and gm at 21 uS. Fix: bias and tail units at W/L 8/2, and the cascode gate VCN from a
+diode stack instead of from the tail.
+
+**The vgwin bench read capacitance as conductance.** On its 1 ms ramp the wide cascodes' gate-drain capacitance,
+which changes where they leave saturation, added a C(V) dV/dt current of about 2 nA that the post script read as
+output conductance. Fix: the ramp goes up and back down (2 + 2 ms) and the two ramps' conductances are averaged.
+
+**A faster loop is bounded by the OTA's swing (R15).** The aim was a slow root of 0.3 at every corner. The loop's
+gain per period spreads 1.8:1 over the corners, and a slow root of 0.3 everywhere with no root beyond 0.6 needs
+Cs/(Cs + Ch) <= 0.05 and a large gain per period; that swings the OTA's output by about 1 V per 10 mV of chopped
+offset (gm Vos T / 2 Cs), far outside its range. Cs 5 / Ch 21 pF with 1.5 times the gm gave a worst slow root of
+0.54 at today's swing; 0.50 needs 2.5 times the swing, 0.29 about 6 times. Kept: Cs 3, Ch 15 pF, worst slow root
+0.547 and worst fast root -0.551 over both supplies and chopper states (`loop` bench), phase margin >= 88.2 deg.
+
+**The OTA's layout: metal1 spacing and a script clash.** The gate strap ran 0.07 um above the gate pad of the
+minimum switches (metal1 spacing 0.09 um); it now starts at the pad's top. In the script's .mag parser, `lassign
+... a b c d` overwrote the cell name `c`; the variables were renamed.
