@@ -5,32 +5,34 @@ TUNREF is a voltage reference IP for the synthesizer and baseband converters of 
 It is a Kuijk bandgap whose amplifier is chopped at 100 kHz, so that its offset leaves the output; a ping-pong
 switched-capacitor notch inside the loop integrates over whole chopping periods and removes the chopping ripple
 (after *A Single-Trim CMOS Bandgap Reference With an Inaccuracy of ±0.15% From -40 °C to 125 °C*, IEEE JSSC 2011).
-This release is the first cut: every block at transistor level on the schematic, working at every corner; the
-drawn core, the model, the control logic and the datasheet come later (see Status).
+This release is step 2 of the plan: every block at transistor level, the core, the OTA and the input chopper
+drawn (Magic) and simulated extracted in every row, a missing-clock fallback, and a sign-off measured in CPU
+time; the model, the control logic and the datasheet come in step 3 (see Status).
 
 ## Block diagram
 
 ```
  CLK 200 kHz -> [clkgen] -> PH1 PH1B PH2 PH2B (100 kHz chop)   NA NAB NB NBB (notch swap on CLK falling edges)
                    ^ NT (all notch switches closed during start-up; the chopper keeps running)
- VDD -> [bias + start-up] -> IBN, IBP, NT; kicks VG while VREF is low
+                   ^ IBC (missing-clock detector: a local oscillator on CLK's learned half periods while CLK is missing)
+ VDD -> [bias + start-up] -> IBN, IBP, IBC, NT; kicks VG while VREF is low
                                 SA -> [chop] -> [OTA, output and mirror choppers] -> OTO -> [notch: Cs1, Cs2 -> Ch] -> VG
                                 SB ------^                                                                            |
  VREF <- [out: pfet_01v8_lvt follower] <---------------------------------------------------------------------------+
- VREF -> [core: Q1 x1 leg -> SA (with the tree replica); Q2 x8 leg through TTOP..TBOT] ; 10 pF load
+ VREF -> [core: Q1 x4 leg -> SA (with the tree replica); Q2 x36 leg through TTOP..TBOT] ; 10 pF load
  T[5:0] -> [trim: shunt, 236-unit string, 6-level transmission-gate tree] -> SB
 ```
 
 | cell | file | ports |
 |---|---|---|
-| core | `spice/tunref_core.spice` | VREF SA TTOP TBOT VSS |
+| core (drawn: `layout/tunref_core.tcl`) | `spice/tunref_core.spice` | VREF SA TTOP TBOT VSS |
 | trim | `spice/tunref_trim.spice` | TTOP TBOT SB T0..T5 VDD VSS |
-| input chopper | `spice/tunref_chop.spice` | IP IN OP ON PH1 PH1B PH2 PH2B VDD VSS |
-| OTA | `spice/tunref_ota.spice` | INP INN OUT PH1 PH1B PH2 PH2B IBN VDD VSS |
+| input chopper (drawn: `layout/tunref_chop.tcl`) | `spice/tunref_chop.spice` | IP IN OP ON PH1 PH1B PH2 PH2B VDD VSS |
+| OTA (drawn: `layout/tunref_ota.tcl`) | `spice/tunref_ota.spice` | INP INN OUT PH1 PH1B PH2 PH2B IBN VDD VSS |
 | notch | `spice/tunref_notch.spice` | IN OUT NA NAB NB NBB VDD VSS |
 | output follower | `spice/tunref_out.spice` | VG VREF IBP VDD VSS |
-| clock generator | `spice/tunref_clkgen.spice` | CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS |
-| bias and start-up | `spice/tunref_bias.spice` | VREF VG IBN IBP NT VDD VSS |
+| clock generator | `spice/tunref_clkgen.spice` | CLK NT IBC PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS |
+| bias and start-up | `spice/tunref_bias.spice` | VREF VG IBN IBP NT IBC VDD VSS |
 | top level (wiring) | `spice/tunref.spice` | VDD VSS CLK T0..T5 VREF |
 
 ## Results
@@ -71,18 +73,22 @@ linearity, the bow of VREF(T) behind the trim target).
 
 On a fresh machine, from the repository's root:
 
-    make setup     # installs pytest, checks that ngspice, signoff and python3 are on PATH
-    make test      # pytest, prints signoff/pending, then signoff run signoff/tunref.toml, then make goalcheck
+    make setup     # installs pytest; checks that ngspice, magic, klayout, signoff, python3 and the kit are there
+    make test      # pytest, make layout, the pending list, the drawn cells' sign-off runs, then the whole
+                   # reference's (signoff run signoff/tunref.toml), then the CPU table per bench
+    make layout    # the drawn cells into build/layout/ (Magic, from layout/*.tcl); make png: their pictures
 
-`.ci/run` installs what it uses and calls `make test`. `make goalcheck` bounds the R10 figure that signoff run
-cannot keep (the residual of 10 mV put inside the choppers, from each corner's ripple run; pending, 'tool:').
+`.ci/run` installs what it uses, calls `make test`, and prints `make test`'s CPU time (user plus system, children
+included) against its budget of 150 CPU-minutes (design review R15); over it, CI fails unless `signoff/pending`
+lists the overrun with its reason.
 
 The project needs these tools, installed on the machine and not part of the repository:
 - `signoff`, the sign-off command. `signoff run signoff/tunref.toml` runs every bench at every corner and
-  mismatch sample, the project goals and the planted faults, and compares the locked limits. Its last line is
-  the verdict, and **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means every failure stands on the
-  pending list (`signoff/pending`), which `make test` prints.
-- ngspice (45) and the SKY130 kit (`sky130A`) under `$PDK_ROOT`; Python 3.11 with pytest.
+  mismatch sample on the drawn cells extracted, the planted faults, and compares the locked limits;
+  `signoff run signoff/tunref_core.toml` (and `_ota`, `_chop`) runs DRC, LVS, extraction and one row of that
+  block alone. Its last line is the verdict, and **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means
+  every failure stands on the pending list (`signoff/pending`), which `make test` prints.
+- ngspice (45), Magic and KLayout, and the SKY130 kit (`sky130A`) under `$PDK_ROOT`; Python 3.11 with pytest.
 
 While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH --corner tt`.
 
@@ -91,16 +97,19 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 | path | what |
 |---|---|
 | `spice/` | the eight leaf cells and the top level, hand-written SPICE, the reason for each size beside the device |
-| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `loop`, `step`, `noise`, `ladder`, `vgwin`, `bow`) |
-| `tunref/trim.py` | the trim search and the `trim` command bench |
-| `tunref/benchpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
-| `tunref/goalcheck.py` | the own check standing in for the R10 goal that signoff run cannot bind |
-| `signoff/tunref.toml` | benches, goals and faults; it includes `signoff/tunref.limits.toml`, an equal copy of the locked limits |
+| `layout/` | Magic Tcl scripts that draw the core, the OTA and the input chopper from the kit's generators; `png.py`, their pictures (KLayout) |
+| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `noclk`, `loop`, `step`, `noise`, `ladder`, `vgwin`, `bow`, `tilt`; `core_ideal`, `ota_ac`, `chop_inj` for the drawn cells alone) |
+| `tunref/trim.py` | the trim search and the `trim` command bench (warm-started readings, review R15) |
+| `tunref/benchpost.py`, `tunref/noclk.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
+| `tunref/cputime.py` | the CPU table per bench, from the sign-off runs' logs |
+| `signoff/tunref.toml` | cells, benches, the project's own rows and faults; it includes `signoff/tunref.limits.toml`, an equal copy of the locked limits |
+| `signoff/tunref_core.toml`, `tunref_ota.toml`, `tunref_chop.toml` | each drawn cell alone (kind analog): DRC, LVS, extraction, one row at three corners |
 | `signoff/pending` | every figure not yet met and every part not yet built, with its reason |
-| `tests/` | pytest of the trim search and of the goal check (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/review.md` | the design review's findings and the run that answers each |
+| `tests/` | pytest of the trim search and the CPU table (`tests/cases/`), planted faults (`tests/faults/`) |
+| `doc/review.md` | the design reviews' findings and the run that answers each |
 | `doc/design_review.rst` | the second review's cases |
 | `doc/design-notes.md` | design failures met, with cause and fix |
+| `doc/layout_*.png` | the drawn cells |
 
 ## Status
 
