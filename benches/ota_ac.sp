@@ -12,11 +12,11 @@ vsup vdd 0 dc {vdd}
 vref vref 0 dc 1.25
 vcmp inp 0 dc {vcm_ota} ac 0.5
 vcmn inn 0 dc {vcm_ota} ac 0.5 180
-xbias vref vgb ibn ibp nt 0 vdd 0 tunref_bias
+xbias vref vgb ibn ibp nt vdd 0 tunref_bias
 vgb vgb 0 dc {vg_ota}
 xmd ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one IBN for both copies would split it: the second copy gets its own bias cell
-xbias2 vref vgb ibn2 ibp2 nt2 0 vdd 0 tunref_bias
+xbias2 vref vgb ibn2 ibp2 nt2 vdd 0 tunref_bias
 xmd2 ibp2 ibp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * straight: PH1 = VDD, PH1B = 0, PH2 = 0, PH2B = VDD; crossed: the reverse
 xa inp inn outa vdd 0 0 vdd ibn vdd 0 tunref_ota

@@ -276,3 +276,42 @@ offset (gm Vos T / 2 Cs), far outside its range. Cs 5 / Ch 21 pF with 1.5 times 
 **The OTA's layout: metal1 spacing and a script clash.** The gate strap ran 0.07 um above the gate pad of the
 minimum switches (metal1 spacing 0.09 um); it now starts at the pad's top. In the script's .mag parser, `lassign
 ... a b c d` overwrote the cell name `c`; the variables were renamed.
+
+## Corners step: the clock generator (R16, R3, R20)
+
+**What flipped the latch (R16): the simulation, not a race.** The old trim deck's code-16 reading at 27 C, a cold
+start to 243.75 us with no time-step guards, the first cut's clock generator (scratch decks, one sample each):
+
+| settings | samples | result | CPU each |
+|---|---|---|---|
+| Gear, 0.2 ns CLK edges, 250 ns largest step | 1, 3, 5, 7, 10, 12 | all clean: 46 PH1 edges, none missed | 50 to 52 s |
+| trapezoidal, 2 ns edges, 250 ns | 1 | a toggle missed (PH1 at 20.002 us, next at 30.02) | 43 s |
+| same | 12 | a toggle missed at 130 us | 38 s |
+| trapezoidal, 2 ns edges, 25 ns largest step | 1 and 12 | clean | 90 s |
+| trapezoidal, 2 ns, 250 ns, 11 more nodes saved | 1 | clean | 51 s |
+
+The flip comes and goes with changes that cannot touch a real circuit (nodes saved, run length): one accepted
+time step across a fast edge lets Newton settle a static latch on its other DC solution. Fight-free latches do
+not cure it: a redesigned clock generator with C2MOS latches (clocked inverter in, clocked inverter as feedback,
+one clock pair, no ratioed fight) flipped the same way, alone (its N master in one 0.2 ns step at a CLK edge, its
+clocks steady) and in the whole loop at tt with no mismatch (a static NOR latch set in one 2.4 ns step across a
+CLK edge), and was clean only with the time-step guards or with trtol 1 to 3 (1.7 to 2.8 times the CPU).
+Kept: the first cut's clock generator with Gear integration and 0.2 ns edges, which held the six samples that had
+flipped, and no guards; the fight-free latches stay pending (signoff/pending).
+
+**The missing-clock fallback (R3, R20) did not work in the whole loop.** A 10 us detector is too slow: with CLK
+held low for 10 us (121 to 131 us, first-cut clock generator) VREF moved 82.2 mV (6.57%) on the +10 mV copy and
+40.3 mV (3.22%) on the -10 mV copy, since a held chop state integrates gm Vos into the notch. A design that learns
+CLK's half periods (two ramps on a 0.2 uA bias, sampled onto hold capacitors at the end of each half; a comparator
+firing 50 mV past the learned value, about 10% late, supplies the missing edge and then runs a local oscillator on
+the same ramps; the return waits for a notch edge and a whole window) detected within 2.8 us and ran 200 us alone
+(clock generator alone), and the switch to the oscillator moved VREF only 0.10% / 0.14% on the +-10 mV copies at
+tt. But in the whole loop the oscillator stalled after 70 to 100 us, at ss_cold its mode flag fell and rose
+during the stall, and after the hand-back the detector fired again and again (VREF up to 8.3% off at tt); it also
+fired falsely during start-up (start-up 167.6 us at tt against 50 us), and with 410 transistors instead of 158
+every transient cost 2.4 to 2.8 times as much. On the way: a comparator whose nfet pair's low output level (the
+tail node, 0.8 V) read as high fired spuriously (fix: a pfet second stage to VDD); a toggle flip-flop clocked by
+the comparator's slow edge toggled twice (fix: a NAND set latch). Causes of the whole-loop failure not confirmed
+(a numeric flip at an oscillator edge; a wrongly learned half period that the hand-back never retrains). Not
+committed: the product keeps the first cut's clock generator, and the fallback, its `noclk` bench and rows stay
+pending.
