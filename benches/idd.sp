@@ -1,6 +1,6 @@
 TUNREF idd: supply current averaged over whole chopping periods at steady state, clock generator included
 * The supply ramps from 0 (every node starts at 0, uic); the post script checks that the reference is alive in
-* the window (VREF within 3% of 1.25 V, PH1 toggling) before it prints idd_ua. Window: 4 periods from 120 us.
+* the window (VREF within 3% of 1.25 V, PH1 toggling) before it prints idd_ua. Window: 4 periods from 200 us.
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -9,7 +9,7 @@ cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1) i(vsup)
 .control
 set num_threads=1
-tran 250n 165u uic
+tran 250n 245u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -186,11 +186,19 @@ set xp1 $xend
 set topnets {VSS VDD IBN TAIL VBP1 VBP2 PB1 VCM VCN VBN2 D1 D2 X1 X2 S1 S2 Y1 OUT Z1 Z2 W1 W2}
 set botnets {VSS VDD IBN VBP1 VBP2 VCM VCN VBN2 Y1 INP INN PH1 PH1B PH2 PH2B}
 set PITCH 1.0
+# Every track runs the whole row (about 360 um), so two neighbouring tracks couple by about 18 fF: the input INN
+# beside the phase PH1, and one of each chopped pair beside another net, put 160 uV of residual offset into the
+# 10 mV of the ripple bench (extracted OTA; 1.9 uV with the schematic OTA). So the nets take every other track and
+# a VSS shield runs between each two: a net's only neighbours are shields, alike for both nets of a pair.
 set ychan [expr {$ytop + 2.0}]
 set k 0
-foreach n $topnets { set yt($n) [expr {$ychan + $k * $PITCH}]; incr k }
+foreach n $topnets { set yt($n) [expr {$ychan + 2 * $k * $PITCH}]; incr k }
+set shieldtop {}
+for {set j 0} {$j < [llength $topnets] - 1} {incr j} { lappend shieldtop [expr {$ychan + (2 * $j + 1) * $PITCH}] }
 set k 0
-foreach n $botnets { set yb($n) [expr {-2.0 - $k * $PITCH}]; incr k }
+foreach n $botnets { set yb($n) [expr {-2.0 - 2 * $k * $PITCH}]; incr k }
+set shieldbot {}
+for {set j 0} {$j < [llength $botnets] - 1} {incr j} { lappend shieldbot [expr {-2.0 - (2 * $j + 1) * $PITCH}] }
 # risers at the left end, one column per net present in both channels
 set risers {}
 foreach n $topnets { if {[lsearch $botnets $n] >= 0} { lappend risers $n } }
@@ -206,6 +214,14 @@ foreach n $risers {
     via1 $xr($n) $yb($n)
     via1 $xr($n) $yt($n)
 }
+# the shields: metal2 between the tracks, tied to VSS by a metal1 column left of the risers
+set xs [expr {$xleft - 1.0}]
+foreach y [concat $shieldtop $shieldbot] { wire metal2 0.15 $xs $y $xright $y; via1 $xs $y }
+wire metal2 0.15 $xs $yt(VSS) $xleft $yt(VSS)
+wire metal2 0.15 $xs $yb(VSS) $xleft $yb(VSS)
+via1 $xs $yt(VSS)
+via1 $xs $yb(VSS)
+wire metal1 0.15 $xs [lindex $shieldbot end] $xs [lindex $shieldtop end]
 
 # ---- straps ----
 set yjog [expr {$ytop + 0.8}]

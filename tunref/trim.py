@@ -76,6 +76,10 @@ T_RAMP_DEFAULT_S = 10e-6     # the specification's supply ramp, when SIGNOFF_T_R
 # mismatch tilt moves the peak a few degrees: VREF there exceeds VREF(30 C) by a * dT^2, with a = 5.39 mV / 95^2
 # C^2 = 0.6 uV/C^2 (the bow over the 95 C from the peak to 125 C), 0.06 mV at 10 C away.
 PEAK_TEMP_C = 30.0
+# The frozen loop's operating points hold one chopper state, so they carry the sample's unchopped offset times
+# 1/beta (11.6): tens of mV. The check only tells the live solution from the bandgap's others (0 V, near 0.4 to
+# 0.6 V), so its window is 15%, not R8's 3% for chopped readings.
+OP_ALIVE_TOL = 0.15
 TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
 # The drawn blocks: signoff puts them, extracted, in $SIGNOFF_NETLIST (the bench's `cell`); the search refuses to
 # run on a netlist that lacks one of them (review R22), since it would then trim a schematic in their place.
@@ -374,7 +378,7 @@ class Bench:
         if key not in self.ops:
             name = "op_c%02d_t%s" % (code, _tname(temp_c))
             raw = self._read_state(self._ngspice(self.op_deck(code, temp_c, name), name, temp_c))
-            if "vref" not in raw or not abs(raw["vref"] - VREF_NOM_V) <= 0.03 * VREF_NOM_V:
+            if "vref" not in raw or not abs(raw["vref"] - VREF_NOM_V) <= OP_ALIVE_TOL * VREF_NOM_V:
                 raise SimError("%s: the frozen loop's operating point is not the live one (VREF %s V)"
                                % (name, raw.get("vref")))
             nodes = {"vref": raw["vref"], "xdut.vg": raw["vg"]}

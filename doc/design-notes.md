@@ -315,3 +315,17 @@ the comparator's slow edge toggled twice (fix: a NAND set latch). Causes of the 
 (a numeric flip at an oscillator edge; a wrongly learned half period that the hand-back never retrains). Not
 committed: the product keeps the first cut's clock generator, and the fallback, its `noclk` bench and rows stay
 pending.
+
+**The extracted OTA left 160 uV of the ripple bench's 10 mV.** With the drawn OTA extracted, `ripple` at tt read a
+residual of 163.5 uV (row 60 uV) and 0.55 mV peak to peak; with the OTA's schematic and the core and chopper
+extracted, 1.9 uV (scratch configuration). Cause: every metal2 track of the OTA's two channels runs the whole
+360 um row, so neighbouring tracks coupled by 18 to 24 fF, and not alike for the two nets of a pair: INN lay
+beside PH1 (18.3 fF, INP beside no phase), and W1-Z2, S1-X2, D2-X1, OUT-Z1 coupled by about 20 fF where their
+mirror pairs had 0.3 to 4 fF; each chopper edge kicked one side only. Fix: the nets take every other track, with
+a VSS shield between each two (layout/tunref_ota.tcl): residual 2.58 uV at tt and 30.1 uV at ff_hot, peak to peak
+0.036 and 0.053 mV (`signoff sim signoff/tunref.toml ripple --corner C`, extracted; OTA DRC and LVS clean).
+
+**A window that caught the notch's release.** With the windows moved in to 120 us, the ripple bench read 0.31 mV
+peak to peak on the schematic: the notch's release from start-up (T cleared on the first notch edge after NT
+falls, about 140 us at tt) lay inside it, while a whole period from 130 us held 0.025 mV. Fix: every deck window
+starts at 200 us.
