@@ -10,8 +10,9 @@
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
 * CLK: a 0/1 square at f_clk with 0.2 ns edges (a logic clock), scaled by the supply so that it follows VDD
-* during the ramp. No time-step guards: the clock generator's latches are fight-free (clocked feedback), so a
-* long time step at a CLK edge cannot settle one in its other state (design notes, "A latch flipped").
+* during the ramp. No time-step guards: the latch flip of the first cut is numeric, and with Gear integration and
+* these edges the six mismatch samples that had flipped ran clean without guards (design notes, "What flipped
+* the latch"); the fight-free latches stay pending.
 vclkn clkn 0 pulse(0 1 {0.5/f_clk} 0.2n 0.2n {0.5/f_clk-0.2n} {1/f_clk})
 bclk clk 0 v=v(vdd)*v(clkn)
 bt0 t0 0 v=v(vdd)*{b0}
