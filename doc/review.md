@@ -62,3 +62,44 @@ sample, trapezoidal integration: run before the change to Gear):
 
 All below the 60 uV row at the corner where the tree's switches are slowest; the residual grows towards code 0,
 where SB's tap sits lowest in the string.
+
+## Review of the first cut (R14 to R23): the corners step
+
+One line for each finding of the review of the first cut, with the test or run that answers it. "CI" is the
+`signoff run signoff/tunref.toml` of `make test` in the CI run named in the README.
+
+| id | answer in the design | test or run | result |
+|---|---|---|---|
+| R14 | OTA: wide cascodes (pfet 64/8, nfet 32/8), an input-pair cascode, bias and tail units at 8/2, MNB3 retuned; follower W 14 to lift VG (design notes, "The OTA's output range") | `vgwin --corner C --at vdd=1.7,1.9`; `line` at every corner | `line` met at every corner (CI); VG's margin to the output range: 168 / 442, 107 / 693, 156 / 84 mV below / above at tt, ss_cold, ff_hot at 1.7 V and 128 / 632, 77 / 883, 103 / 267 mV at 1.9 V (`vgwin`, schematic, helper's run): 77 and 84 mV miss the 100 mV aim after three recorded attempts. Open: pending `tunref-vg-window` |
+| R15 | CPU budget 150 CPU-minutes: trim readings warm-started from the state before with the change predicted by the frozen loop's operating points, four temperatures (the bow's single peak at 30 C, `bow` at every corner), deck windows of 4 periods from 200 us instead of 10 from 200 us and runs of 245 to 365 us instead of 305 to 475, `trtol` 20, the offset bench one copy, faults on one-copy benches where a figure can fail (startup keeps `reference_dead`, the only bench that turns a dead reference into a failing figure) | the CI log's CPU time of `make test` and its table per bench (README) | see the README: CPU time and table of the CI run; before/after below |
+| R16 | The flip is numeric (design notes, "What flipped the latch"): six samples that flipped ran clean with Gear, 0.2 ns edges and no guards; fight-free C2MOS latches flipped too without guards | that table (scratch runs of the old trim deck); every bench and the trim search without guards (CI) | guards out of every bench and the trim search; fight-free latches not taken: open, pending `tunref-fight-free-latches` |
+| R17 | The pnp units set the tilt (the kit ties each unit's XTI to its Is mismatch): Q1 4 units and Q2 36 instead of 1 and 8; trim target 1.250 V + 2.68 mV | `tilt` bench (core and trim cell, ideal amplifier, 20 samples) with one class of mismatch off at a time (scratch); table below | rms tilt at -40 / 125 C 0.73 / 1.37 mV before, 0.42 / 0.80 mV after; the accuracy row over 20 samples in CI |
+| R18 | belongs to step 3 (the `load` bench) | - | open: pending `tunref-load-bench` |
+| R19 | A project row `residual_3sigma` on `ripple.residual_3sigma_uv` (<= 60 uV, every corner); goal, 'tool:' row and script retired; the held-chopper fault aimed at it; the ripple bench's alive window widened by the shift a failed chopper gives its deliberate 10 mV (12.3%) | the row in CI; the fault in a faults-only run and in CI | row met at every corner (CI); fault caught (faults-only run, below) |
+| R20 | A detector that learns CLK's half periods and a local oscillator on them, built and tried; not taken: it failed in the whole loop (design notes, "The missing-clock fallback") | a `noclk` bench (three copies, CLK held 200 us) on the tried design | open: pending `tunref-missing-clock`; if CLK stops, the chopper stops |
+| R21 | `input_chopper_held` now patches the wiring (`spice/tunref.spice` and the bench wiring that mirrors it), where the simulated netlist changes | a faults-only `signoff run ... --only faults` before CI (below) | all three faults caught |
+| R22 | The trim bench lists the core, the OTA and the chopper in `cell`; `tunref/trim.py` refuses a netlist that lacks one, and its log names the netlist and its extracted capacitors | pytest `test_main_refuses_netlist_without_drawn_block`; the trim logs of CI | pytest green; CI trim logs name build/.../cells.spice with the extracted wiring |
+| R23 | belongs to step 3 (the `model` bench) | - | open: pending `tunref-model-code` |
+
+R3 stays open (the fallback above). R13 is closed by R15's budget and its CI figures in the README.
+
+### R17: one class of mismatch off at a time
+
+`tilt` bench's deck on scratch copies (`mult` of a class raised so that the kit's mismatch term vanishes), sample
+4 of the first cut's core, the worst of 20 (continuous trim; the tilt is VREF(T) - VREF(27 C) against the
+no-mismatch curve):
+
+| class off | tilt at -40 / 125 C (mV) | inaccuracy, kept code / continuous (%) |
+|---|---|---|
+| none (all mismatch on) | +1.403 / -2.735 | 0.423 / 0.367 |
+| pnp units | +0.007 / +0.017 | 0.185 / 0.170 |
+| pnp Is (and so XTI) only, off | -0.07 / +0.11 | - |
+| pnp beta only, off | +1.47 / -2.81 | - |
+| ratio resistors | +1.399 / -2.767 | 0.406 / 0.369 |
+| R4 | +1.406 / -2.739 | 0.422 / 0.367 |
+| trim resistors | +1.398 / -2.716 | 0.336 / 0.365 |
+| trim switches | +1.403 / -2.735 | 0.423 / 0.367 |
+| all off | 0 / 0 | 0.196 / 0.170 |
+
+The OTA and the choppers are not in this deck: the offset row's worst residual of the first cut, 39.55 uV, times
+1/beta is 0.46 mV before trim, about +0.10 / -0.15 mV of tilt after it.
