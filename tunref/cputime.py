@@ -36,7 +36,9 @@ def collect(top):
     table, missing = {}, []
     for folder, _dirs, files in os.walk(top):
         logs = [f for f in LOGS if f in files]
-        if not logs:
+        # only a bench's run folder (under spec/BENCH/); signoff's own logs of a fault's run are not simulations
+        parts = os.path.relpath(folder, top).split(os.sep)
+        if not logs or "spec" not in parts[:-1]:
             continue
         secs, found = 0.0, False
         for name in logs:
