@@ -303,8 +303,8 @@ class Bench:
             "option temp=%g" % temp_c,
             "save v(vref) v(xdut.ph1)",
             "tran %.6g %.6g%s" % (TRAN_STEP_S, t_sim, "" if ic else " uic"),
-            "wrnodev %s" % (self.workdir / (name + ".state")),
-            "wrdata %s v(vref) v(xdut.ph1)" % (self.workdir / (name + ".dat")),
+            "wrnodev %s" % (name + ".state"),   # relative: ngspice lower-cases a path given to wrnodev
+            "wrdata %s v(vref) v(xdut.ph1)" % (name + ".dat"),
             "rusage time",
             ".endc",
             ".end",
@@ -325,7 +325,7 @@ class Bench:
             "set num_threads=1",
             "option temp=%g" % temp_c,
             "op",
-            "wrnodev %s" % (self.workdir / (name + ".state")),
+            "wrnodev %s" % (name + ".state"),   # relative: ngspice lower-cases a path given to wrnodev
             "rusage time",
             ".endc",
             ".end",
