@@ -64,7 +64,8 @@ PROBE_CODES = (16, 48)       # a quarter in from each end: the line through them
 # frozen loop's operating points at the old and the new setting predict it. So the transient only settles what
 # the prediction missed. The clock generator's nodes keep their state: the warm clock starts at the phase at
 # which the state was taken (CLK high, a quarter of its period before it falls).
-SETTLE_COLD_S = 90e-6        # after the ramp: start-up (~50 us at tt) and settling, before the first window
+SETTLE_COLD_S = 70e-6        # after the ramp: start-up (~50 us at tt) and settling, before the first window;
+                             # a reading not settled by then continues warm (MAX_EXTENSIONS)
 WARM_SETTLE_S = 2.5e-6       # a warm reading: a quarter period for the nodes the state does not fix
 WINDOW_PERIODS = 1           # chopping periods in each of the two windows of a reading
 MAX_EXTENSIONS = 2           # a reading not settled continues warm from its own end state at most this often
@@ -428,9 +429,9 @@ class Bench:
             name = base
             ic = self._warm_ic(self._source(code, temp_c), code, temp_c, name)
         for extension in range(MAX_EXTENSIONS + 1):
-            # two windows of whole periods, then 3/8 of a period: no window edge on a clock edge or the last point
-            t_sim = self._t_end(t_first + 2 * periods * self.t_chop + 0.375 * self.t_chop)
-            w_end = t_sim - 0.375 * self.t_chop
+            # two windows of whole periods, then 0.5 us (T/20): no window edge on a clock edge or the last point
+            t_sim = self._t_end(t_first + 2 * periods * self.t_chop + 0.05 * self.t_chop)
+            w_end = t_sim - 0.05 * self.t_chop
             last, prev = self._reading(code, temp_c, name, t_sim, ic, w_end, periods)
             self.states[key] = self.workdir / (name + ".state")
             settled = abs(last - prev) <= SETTLED_TOL_V
