@@ -329,3 +329,21 @@ a VSS shield between each two (layout/tunref_ota.tcl): residual 2.58 uV at tt an
 peak to peak on the schematic: the notch's release from start-up (T cleared on the first notch edge after NT
 falls, about 140 us at tt) lay inside it, while a whole period from 130 us held 0.025 mV. Fix: every deck window
 starts at 200 us.
+
+## Corners step: CI
+
+**The trim bench failed in CI only.** The clean clone lives under /tmp/tmp.XXXX with capitals; ngspice lower-cases
+a path given to `wrnodev`, so no state file appeared and all 23 trim runs refused (CI run of commit aa0acb7). Fix:
+`wrnodev` and `wrdata` take names relative to the run folder, where ngspice runs.
+
+**CI read a CPU time of 0 s.** `.ci/run` took `times` through a process substitution, whose subshell has no
+children of its own, and so printed 0 s and "within budget" while bash's own `time` read 154 min user and 2 min
+system (CI run of commit 00ce286, the table per bench 144.1 CPU-minutes of ngspice analysis). Fix: `times` runs in
+the script's own shell, into a file.
+
+**156 CPU-minutes against 150.** That run (signoff on all 8 cores) spent 56.7 CPU-minutes in the trim bench, 33.0
+in the offset bench's 30 samples, 15.9 in startup and 14.7 in the reference_dead fault's startup runs. Fix: the
+sign-off runs on at most 4 cores (a run's CPU time grows when every core is busy), the trim's cold reading settles
+70 us instead of 90 us before its windows (a reading not settled continues warm), every reading ends 0.5 us after
+its last window instead of 3.75 us, and the offset window starts at 180 us instead of 200 us at tt (the notch's
+release lies near 140 us).
