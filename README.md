@@ -113,12 +113,14 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 
 ## Status
 
-Built: the eight leaf cells at transistor level (schematic), the trim search, a bench for every row of the
-specification, benches for the design review (`ladder`, `vgwin`, `bow`), three planted faults (all three
-caught in the CI run of commit e2eb4c0). Unmet: the `line`
-row at ff_hot. Not built yet, and listed in `signoff/pending`: the drawn and extracted core and OTA, the model of
-errors and noise, the control logic, the missing-clock mode, the datasheet.
+Built: the eight leaf cells at transistor level; the core (4:36 pnp array in a ring of dummies, interleaved
+ratio resistors), the OTA (common-centroid pairs, shielded channels) and the input chopper drawn in Magic Tcl
+and simulated extracted in every row; the trim search with warm-started readings; a bench for every row of the
+specification built so far, the project's own row on the R10 residual, benches for the design reviews
+(`ladder`, `vgwin`, `bow`, `tilt`, which `signoff run` does not run as no row uses them), three planted faults
+(all caught), and a CPU table per bench. Open, in `signoff/pending`: the CPU budget, the missing-clock fallback
+(a design was tried and not taken: design notes), the fight-free latches (the latch flip is numeric), the VG
+window's margin, the five cells not drawn, and step 3 (the model, the control logic, the datasheet, R18, R23).
 
-The benches simulate with Gear integration, 0.2 ns clock edges and breakpoints in the first 16 ns after each
-clock edge: without them ngspice flipped a clock-generator latch at random edges in mismatch samples
-(`doc/design-notes.md`).
+The benches simulate with Gear integration, a truncation-error tolerance of 20 and 0.2 ns clock edges, without
+time-step guards (`doc/design-notes.md`, "What flipped the latch").
