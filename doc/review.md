@@ -103,3 +103,26 @@ no-mismatch curve):
 
 The OTA and the choppers are not in this deck: the offset row's worst residual of the first cut, 39.55 uV, times
 1/beta is 0.46 mV before trim, about +0.10 / -0.15 mV of tilt after it.
+
+### R15: the sign-off's cost, before and after
+
+Before: the CI run of commit 904ea49 (the review's figures, runs summed over the spec phase, signoff on 8 cores).
+After: the CI run of commit 00ce286 (signoff on 8 cores; ngspice's own analysis time per bench from the CI log's
+table; its `make test` took 154.2 min user and 2.0 min system by bash's `time`, the line of `.ci/run` having read
+0 s, design notes). The README quotes the later CI run, on 4 cores, with the cuts made after this one.
+
+| bench | before (CPU-min) | after (CPU-min) | what changed |
+|---|---|---|---|
+| trim (23 runs) | 420 | 56.7 | guards out; 4 temperatures instead of 6; one cold reading a run, the rest warm with the predicted change; 2 one-period windows |
+| offset (30 samples) | 94 | 33.0 | 4 periods from 200 us instead of 10; 245 us runs instead of 305 |
+| startup (3 corners, 3 copies) | 50 | 15.9 | final window 4 periods from 210 us; 255 us instead of 305 |
+| line | 18 | 4.4 | windows of 4 periods; 335 us instead of 475 |
+| step | 16 | 4.9 | 12 periods after the step instead of 26; 365 us instead of 460 |
+| ripple | 11 | 3.3 | 4 periods from 200 us; 245 us instead of 305 |
+| faults | 1661 s wall (three-copy startup runs in two waves) | 21.6 (reference_dead on startup 14.7; input_chopper_held and notch_switches_closed on the one-copy ripple bench, 3.6 and 3.3) | the held chopper aimed at the one-copy residual row |
+| all | about 620 + faults | 144.1 (ngspice); 156.2 for make test | over 150: pending `tunref-cpu-budget` |
+
+One bench at one corner, each change alone (scratch runs, this machine, other simulations sharing it): the trim at
+tt took 154 s of CPU with warm readings against about 18 CPU-minutes a run before (the CI average); a warm trim
+reading of 30 us took 13.1 s with `trtol` 20 against 25.8 s with the default 7, its period means within 0.003 mV;
+the first cut's guards had doubled a transient's time points (R13: 11593 against 5796, 72.5 s against 51.1 s).
