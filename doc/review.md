@@ -126,3 +126,10 @@ One bench at one corner, each change alone (scratch runs, this machine, other si
 tt took 154 s of CPU with warm readings against about 18 CPU-minutes a run before (the CI average); a warm trim
 reading of 30 us took 13.1 s with `trtol` 20 against 25.8 s with the default 7, its period means within 0.003 mV;
 the first cut's guards had doubled a transient's time points (R13: 11593 against 5796, 72.5 s against 51.1 s).
+
+### R19, R21: the faults alone
+
+`signoff run signoff/tunref.toml --only faults` at commit 0a874f5, before CI: `input_chopper_held` (the wiring)
+failed the `residual_3sigma` row at all three corners, 3959.6 to 9941.9 uV against 60; `notch_switches_closed`
+failed `ripple`, 30.7 to 54.5 mV against 0.5; `reference_dead` failed `startup`, 250 us (the end of the final
+window, a lower bound) against 200 at all three corners. The same three are caught in the CI runs.
