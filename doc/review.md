@@ -129,7 +129,7 @@ the first cut's guards had doubled a transient's time points (R13: 11593 against
 
 ### R19, R21: the faults alone
 
-`signoff run signoff/tunref.toml --only faults` at commit 0a874f5, before CI: `input_chopper_held` (the wiring)
+`signoff run signoff/tunref.toml --only faults` at commit 54ef6a2, before CI: `input_chopper_held` (the wiring)
 failed the `residual_3sigma` row at all three corners, 3959.6 to 9941.9 uV against 60; `notch_switches_closed`
 failed `ripple`, 30.7 to 54.5 mV against 0.5; `reference_dead` failed `startup`, 250 us (the end of the final
 window, a lower bound) against 200 at all three corners. The same three are caught in the CI runs.
