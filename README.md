@@ -37,37 +37,60 @@ time; the model, the control logic and the datasheet come in step 3 (see Status)
 
 ## Results
 
-From the CI run of commit e2eb4c0 (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
-HOME), schematic netlists, final bench settings (Gear integration, 0.2 ns clock edges, time-step guards after
-each clock edge); mismatch samples at tt; the accuracy at the three nominal corners from the same run's trim logs.
-That run ended `SIGNOFF OPEN` (every failure on the pending list): spec OPEN after 3219 s, goals OPEN (the R10
-goal, which signoff run cannot bind; `make goalcheck` then passed), faults PASS after 954 s (all three planted
-faults caught). **`signoff run` wall time: 4173 s (69.6 minutes)**, the whole `.ci/run` 4177 s; one other
-simulation (a 20-minute `vgwin` run) shared the machine during the first part of it. That is over the 60 minutes
-that design review R13 budgets (R13 stays open in `doc/review.md`). The CI run of commit 795652b (docs only
-changed) ended the same way with `signoff run` 5272 s (spec 4099 s, faults 1173 s): signoff started the nominal
-corners' trim runs last, so they ran in the tail.
+From the CI run of commit 00ce286 (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
+HOME): the core, the OTA and the input chopper drawn and extracted (wiring capacitance), the trim cell, notch,
+follower, clock generator and bias cell as schematics (signoff's table says "met on the schematic" for that
+reason); mismatch samples at tt; the accuracy at the three nominal corners from the same run's trim logs. That
+run ended `SIGNOFF OPEN` (every failure on the pending list: the `model` row of step 3): spec OPEN after
+1083 s, faults PASS after 596 s (all three planted faults caught). The drawn cells' own configurations
+(`signoff/tunref_core.toml`, `tunref_ota.toml`, `tunref_chop.toml`) each ended `SIGNOFF PASS`: DRC (the kit's
+KLayout deck and Magic's rules) and LVS clean, and their rows met at three corners (VREF of the core at code 32
+with an ideal amplifier, the OTA's DC gain at the corner's VG, the chopper's injection residual).
+
+**CPU time of `make test`: 156.2 CPU-minutes** (user 154.2, system 2.0, by bash's `time` around `.ci/run`; the
+run's own line read 0 s, a fault of `.ci/run` since mended) against the budget of 150 (design review R15): over,
+and pending; **wall time 1703 s** on 8 cores, `signoff run` on all 8 (1679 s). The CI run of commit 88caacb, with
+`signoff run` on 4 cores and shorter trim readings and offset window, was still running when this session ended:
+its figures and verdict are not known here. The CPU table
+per bench (ngspice's own analysis time, `tunref/cputime.py`, printed in the CI log):
+
+| bench | runs | CPU-min |
+|---|---|---|
+| trim | 23 | 56.7 |
+| offset | 30 | 33.0 |
+| startup | 3 | 15.9 |
+| fault reference_dead: startup | 3 | 14.7 |
+| step | 3 | 4.9 |
+| line | 3 | 4.4 |
+| fault input_chopper_held: ripple | 3 | 3.6 |
+| ripple | 3 | 3.3 |
+| fault notch_switches_closed: ripple | 3 | 3.3 |
+| noise | 3 | 2.4 |
+| idd | 1 | 1.0 |
+| loop | 3 | 0.6 |
+| chop_inj, ota_ac, core_ideal (the drawn cells' configurations) | 9 | 0.3 |
+| all | 90 | 144.1 |
 
 | row | limit | tt | ss_cold | ff_hot | tt, mismatch samples |
 |---|---|---|---|---|---|
-| accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.180 % | 0.154 % | 0.208 % | 0.171 to 0.392 % (20 samples) |
-| residual offset, chopped | <= 60 uV | - | - | - | 0.97 to 39.55 uV (30 samples) |
-| ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0037 mV | 0.0068 mV | 0.0081 mV | - |
-| residual of that 10 mV offset (R10 goal, `make goalcheck`) | <= 60 uV | 9.50 uV | 18.85 uV | 28.81 uV | - |
-| line, 1.7 to 1.9 V | <= 1 mV | 0.031 mV | 0.026 mV | **2.10 mV, unmet** | - |
-| start-up to 0.5 % (also with +-10 mV inside the choppers) | <= 200 us | 60.1 us | 54.9 us | 40.3 us | - |
-| phase margin, frozen chopper states | >= 55 deg | 88.5 deg | 88.9 deg | 88.3 deg | - |
-| overshoot after a 1 mV step | <= 10 % | 0.004 % | 0.010 % | 0.023 % | - |
-| supply current | <= 60 uA (tt) | 24.80 uA | - | - | - |
-| noise at 1 kHz, estimate (stretch) | <= 1 uV/rtHz | 1.50 uV/rtHz | 1.53 uV/rtHz | 1.58 uV/rtHz | - |
-| drift, box method (stretch) | <= 20 ppm/C | 19.5 ppm/C | 18.1 ppm/C | **21.2 ppm/C** | - |
+| accuracy, trimmed, -40 to 125 C | <= 0.5 % | 0.250 % | 0.252 % | 0.265 % | 0.202 to 0.323 % (20 samples) |
+| residual offset, chopped | <= 60 uV | - | - | - | 0.63 to 41.83 uV (30 samples) |
+| ripple at VREF, 10 mV offset inside the choppers | <= 0.5 mV | 0.0357 mV | 0.0163 mV | 0.0532 mV | - |
+| residual of that 10 mV offset (own row, R10, R19) | <= 60 uV | 2.58 uV | 12.20 uV | 30.09 uV | - |
+| line, 1.7 to 1.9 V | <= 1 mV | 0.0115 mV | 0.0055 mV | 0.0327 mV | - |
+| start-up to 0.5 % (also with +-10 mV inside the choppers) | <= 200 us | 50.1 us | 65.4 us | 40.1 us | - |
+| phase margin, frozen chopper states | >= 55 deg | 88.3 deg | 88.7 deg | 88.0 deg | - |
+| overshoot after a 1 mV step | <= 10 % | 0.019 % | 0.161 % | 0.217 % | - |
+| supply current | <= 60 uA (tt) | 25.92 uA | - | - | - |
+| noise at 1 kHz, estimate (stretch) | <= 1 uV/rtHz | 1.32 uV/rtHz | 1.36 uV/rtHz | 1.54 uV/rtHz | - |
+| drift, box method (stretch) | <= 20 ppm/C | 26.3 ppm/C | 27.9 ppm/C | 22.9 ppm/C | - |
 
 Corners: tt (1.8 V, 27 C); ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high); ff_hot (ff, 1.9 V, 125 C,
-low). Unmet: the `line` row at ff_hot (pending, with its reason, in `signoff/pending`: at ff, 125 C and 1.7 V the
-OTA's output range ends below VG, so the loop's DC gain falls); the stretch rows `noise`
-(an estimate from the frozen-chopper `.noise`, the chopped devices' flicker taken out) and `drift` gate nothing.
-The review tables in `doc/review.md` hold the runs that answer the design review (loop roots, VG window, ladder
-linearity, the bow of VREF(T) behind the trim target).
+low). Every binding row built so far is met; the stretch rows `noise` (an estimate from the frozen-chopper
+`.noise`) and `drift` gate nothing and are missed. Open items, each with its reason in `signoff/pending`: the CPU
+budget, the missing-clock fallback (R3, R20), the fight-free latches (R16), the VG window's 100 mV margin (R14),
+the five cells not drawn, and step 3 (model, control logic, datasheet, R18, R23). The review tables in
+`doc/review.md` hold the runs that answer the design reviews.
 
 ## Set-up and test
 
