@@ -14,7 +14,7 @@ space := $(empty) $(empty)
 .PHONY: all png clean
 all: $(CELLS:%=$(OUT)/%.gds)
 
-$(OUT)/%.gds: %.tcl
+$(OUT)/%.gds: %.tcl draw.tcl
 	@mkdir -p $(OUT)
 	$(MAGIC) -dnull -noconsole -rcfile $(RC) $< > $(OUT)/$*.magic.log 2>&1 < /dev/null || { tail -20 $(OUT)/$*.magic.log; exit 1; }
 	@grep -q "Generating output for cell $*" $(OUT)/$*.magic.log || { tail -20 $(OUT)/$*.magic.log; echo "layout: $* not written" >&2; exit 1; }

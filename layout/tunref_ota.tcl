@@ -25,27 +25,8 @@ file mkdir $outdir
 cd $outdir
 
 snap internal
-proc f {v} { return [format %.3fum $v] }
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
-    if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
-    box values [f $x0] [f $y0] [f $x1] [f $y1]
-    paint $layer
-}
-proc wire {layer hw x0 y0 x1 y1} {
-    rect $layer [expr {min($x0,$x1) - $hw}] [expr {min($y0,$y1) - $hw}] \
-        [expr {max($x0,$x1) + $hw}] [expr {max($y0,$y1) + $hw}]
-}
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-proc mcon {x y} {
-    rect locali [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
-    rect metal1 [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.25}] [expr {$y+0.2}]
-    rect mcon [expr {$x-0.12}] [expr {$y-0.12}] [expr {$x+0.12}] [expr {$y+0.12}]
-}
+# the drawing primitives (f, rect, wire, via1, mcon), shared by the three layout scripts
+source [file join $here draw.tcl]
 proc place {cell x y} {
     box values [f $x] [f $y] [f $x] [f $y]
     getcell $cell child 0 0 parent [f $x] [f $y]

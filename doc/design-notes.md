@@ -332,6 +332,14 @@ starts at 200 us.
 
 ## Corners step: CI
 
+**Four of 12 trim samples refused their own prediction.** The frozen loop's operating point at code 48 read
+1.2912 V in samples 4 and 11, and at code 16 1.2018 V and 1.2083 V in samples 6 and 9 (`signoff sim
+signoff/tunref.toml trim --corner tt --samples 12`), outside the 3% window the search held it to, so those runs
+gave no figure. Cause: the frozen loop holds one chopper state, so its VREF carries the sample's unchopped
+offset times 1/beta (tens of mV); the window was R8's for chopped readings. Fix: the operating point's check only
+tells the live solution from the bandgap's others (0 V, near 0.4 to 0.6 V), at 15%; every transient reading keeps
+R8's 3%. All 20 samples then gave a figure (CI).
+
 **The trim bench failed in CI only.** The clean clone lives under /tmp/tmp.XXXX with capitals; ngspice lower-cases
 a path given to `wrnodev`, so no state file appeared and all 23 trim runs refused (CI run of commit aa0acb7). Fix:
 `wrnodev` and `wrdata` take names relative to the run folder, where ngspice runs.

@@ -70,7 +70,7 @@ One line for each finding of the review of the first cut, with the test or run t
 
 | id | answer in the design | test or run | result |
 |---|---|---|---|
-| R14 | OTA: wide cascodes (pfet 64/8, nfet 32/8), an input-pair cascode, bias and tail units at 8/2, MNB3 retuned; follower W 14 to lift VG (design notes, "The OTA's output range") | `vgwin --corner C --at vdd=1.7,1.9`; `line` at every corner | `line` met at every corner (CI); VG's margin to the output range: 168 / 442, 107 / 693, 156 / 84 mV below / above at tt, ss_cold, ff_hot at 1.7 V and 128 / 632, 77 / 883, 103 / 267 mV at 1.9 V (`vgwin`, schematic, helper's run): 77 and 84 mV miss the 100 mV aim after three recorded attempts. Open: pending `tunref-vg-window` |
+| R14 | OTA: wide cascodes (pfet 64/8, nfet 32/8), an input-pair cascode, bias and tail units at 8/2, MNB3 retuned; follower W 14 to lift VG (design notes, "The OTA's output range") | `vgwin --corner C --at vdd=1.7,1.9`; `line` at every corner | `line` met at every corner (CI); VG's margin to the output range: 168 / 442, 107 / 693, 156 / 84 mV below / above at tt, ss_cold, ff_hot at 1.7 V and 128 / 632, 77 / 883, 103 / 267 mV at 1.9 V (`signoff sim signoff/tunref.toml vgwin --corner C --at vdd=1.7,1.9`, schematic cells, with the OTA's circuit as committed and before its layout): 77 and 84 mV miss the 100 mV aim after three recorded attempts. Open: pending `tunref-vg-window` |
 | R15 | CPU budget 150 CPU-minutes: trim readings warm-started from the state before with the change predicted by the frozen loop's operating points, four temperatures (the bow's single peak at 30 C, `bow` at every corner), deck windows of 4 periods from 200 us instead of 10 from 200 us and runs of 245 to 365 us instead of 305 to 475, `trtol` 20, the offset bench one copy, faults on one-copy benches where a figure can fail (startup keeps `reference_dead`, the only bench that turns a dead reference into a failing figure) | the CI log's CPU time of `make test` and its table per bench (README) | see the README: CPU time and table of the CI run; before/after below |
 | R16 | The flip is numeric (design notes, "What flipped the latch"): six samples that flipped ran clean with Gear, 0.2 ns edges and no guards; fight-free C2MOS latches flipped too without guards | that table (scratch runs of the old trim deck); every bench and the trim search without guards (CI) | guards out of every bench and the trim search; fight-free latches not taken: open, pending `tunref-fight-free-latches` |
 | R17 | The pnp units set the tilt (the kit ties each unit's XTI to its Is mismatch): Q1 4 units and Q2 36 instead of 1 and 8; trim target 1.250 V + 2.68 mV | `tilt` bench (core and trim cell, ideal amplifier, 20 samples) with one class of mismatch off at a time (scratch); table below | rms tilt at -40 / 125 C 0.73 / 1.37 mV before, 0.42 / 0.80 mV after; the accuracy row over 20 samples in CI |
