@@ -43,11 +43,8 @@ signoff-cells:
 	  s=$$(date +%s); signoff run $$c || rc=1; \
 	  echo "signoff run $$c wall time: $$(( $$(date +%s) - s )) s"; done; exit $$rc
 
-# at most 4 cores: a run's CPU time grows when every core is busy (the first cut's idd deck took 194 s of CPU with
-# the machine full against 66 s alone, scratch runs), and the budget (R15) is for machines of 2 cores
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 signoff:
-	@s=$$(date +%s); signoff run -j $(JOBS) $(CONFIG); rc=$$?; \
+	@s=$$(date +%s); signoff run $(CONFIG); rc=$$?; \
 	  echo "signoff run $(CONFIG) wall time: $$(( $$(date +%s) - s )) s"; exit $$rc
 
 cputime:

@@ -355,3 +355,10 @@ sign-off runs on at most 4 cores (a run's CPU time grows when every core is busy
 70 us instead of 90 us before its windows (a reading not settled continues warm), every reading ends 0.5 us after
 its last window instead of 3.75 us, and the offset window starts at 180 us instead of 200 us at tt (the notch's
 release lies near 140 us).
+
+**Four cores did not save CPU time.** With `signoff run` on at most 4 cores, shorter trim readings and the offset
+window from 180 us, `make test` took 157 CPU-minutes (user 155.2, system 2.1; ngspice analysis 143.1: trim 51.0,
+offset 29.6, startup 16.9, the reference_dead fault's startup runs 18.1) and 3089 s of wall time, against 156.2
+and 1703 s on 8 cores (CI runs of commits 88caacb and 00ce286): the trim and offset cuts saved about 7 CPU-minutes
+and the busier machine cost them back in the faults. Fix: `signoff run` on every core again; the budget stays
+unmet (pending).
