@@ -50,8 +50,9 @@ with an ideal amplifier, the OTA's DC gain at the corner's VG, the chopper's inj
 **CPU time of `make test`: 156.2 CPU-minutes** (user 154.2, system 2.0, by bash's `time` around `.ci/run`; the
 run's own line read 0 s, a fault of `.ci/run` since mended) against the budget of 150 (design review R15): over,
 and pending; **wall time 1703 s** on 8 cores, `signoff run` on all 8 (1679 s). The CI run of commit 88caacb, with
-`signoff run` on 4 cores and shorter trim readings and offset window, was still running when this session ended:
-its figures and verdict are not known here. The CPU table
+`signoff run` on 4 cores and shorter trim readings and offset window, took 157 CPU-minutes (user 155.2, system
+2.1) and 3089 s, the same rows met and faults caught: 4 cores saved nothing, and `signoff run` uses every core
+again. The CPU table
 per bench (ngspice's own analysis time, `tunref/cputime.py`, printed in the CI log):
 
 | bench | runs | CPU-min |
