@@ -4,19 +4,22 @@
 #                the drawn cells' own configurations, then of the whole reference; then the CPU table per bench
 #   make layout  the drawn cells, by Magic from layout/*.tcl, into build/layout/ (nothing built is committed)
 #   make png     the layout pictures in doc/ (KLayout, layout/png.py)
+#   make logic   the control logic's bench alone; make flow: its ORFS flow alone
+#   make datasheet  the datasheet's and README's electrical table from a signoff run (tunref/datasheet.py)
 PYTHON ?= python3
 CONFIG := signoff/tunref.toml
 # the drawn cells' own configurations (kind analog): DRC, LVS and one row on each block alone
 CELL_CONFIGS := signoff/tunref_core.toml signoff/tunref_ota.toml signoff/tunref_chop.toml
 
-.PHONY: setup test pytest layout png pending signoff-cells signoff cputime clean
+.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9'
-	@for t in ngspice magic klayout signoff $(PYTHON); do \
+	@for t in ngspice magic klayout signoff iverilog vvp verilator yosys openroad $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH; TUNREF needs it" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT/sky130A not found" >&2; exit 1; }
-	@echo "setup: pytest installed; ngspice, magic, klayout, signoff and $(PYTHON) found; sky130A under $$PDK_ROOT"
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "setup: FLOW_HOME/Makefile (ORFS) not found" >&2; exit 1; }
+	@echo "setup: pytest installed; ngspice, magic, klayout, signoff, iverilog, verilator, yosys, openroad and $(PYTHON) found; sky130A under $$PDK_ROOT; ORFS at $$FLOW_HOME"
 
 # cputime runs even when a sign-off run failed, so that the log always shows the cost; the target then fails
 test: pytest layout pending
@@ -46,6 +49,20 @@ signoff-cells:
 signoff:
 	@s=$$(date +%s); signoff run $(CONFIG); rc=$$?; \
 	  echo "signoff run $(CONFIG) wall time: $$(( $$(date +%s) - s )) s"; exit $$rc
+
+# the control logic alone, while designing: its bench (lint and Icarus) and its ORFS flow into build/flow/
+logic:
+	$(PYTHON) -m tunref.logicbench
+
+flow:
+	$(PYTHON) -m tunref.flowbench
+
+# the electrical table of doc/datasheet.md and README.md from a whole signoff run's folder:
+#   make datasheet RUN=build/signoff/tunref RUN_NAME="CI run of commit abc1234"
+RUN ?= build/signoff/tunref
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, the run's name as the table cites it" >&2; exit 1; }
+	$(PYTHON) -m tunref.datasheet $(RUN) --run "$(RUN_NAME)"
 
 cputime:
 	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS))

@@ -42,3 +42,15 @@ def test_a_log_without_a_figure_fails(tmp_path, capsys):
 def test_a_missing_run_folder_fails(tmp_path, capsys):
     assert cputime.main([str(tmp_path / "nothing")]) == 1
     assert "did not run" in capsys.readouterr().out
+
+
+def test_a_command_bench_of_other_tools(tmp_path, capsys):
+    top = tmp_path / "tunref"
+    _log(top / "spec" / "flow" / "tt" / "command.log",
+         "flow: CPU time 150.0 s over 1 runs (for the CPU table of make test)\nsetup_slack_ns = 1\n")
+    _log(top / "spec" / "model" / "tt" / "command.log",
+         "model: ngspice analysis CPU time 60.0 s over 9 runs (for the CPU table of make test)\n")
+    assert cputime.main([str(top)]) == 0
+    out = capsys.readouterr().out
+    assert "| tunref | flow | 1 | 150 | 2.5 |" in out
+    assert "| tunref | model | 1 | 60 | 1.0 |" in out

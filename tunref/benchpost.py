@@ -87,8 +87,9 @@ def line(a):
 
 def startup(a):
     """Time from the start of the supply ramp until VREF stays within 0.5% of its final value (the mean of
-    the last periods), for the product and for a 3-sigma offset of each sign inside the choppers (second
-    review, case 1); the figure is the latest of the three. A copy whose VREF never comes within 3% of
+    the last periods), for each copy that --copies names: the product (nom; bench startup) or a 3-sigma offset
+    of each sign inside the choppers (pos, neg; bench startup_vos, second review, case 1); the figure is the
+    latest of them. A copy whose VREF never comes within 3% of
     1.25 V (a reference that does not start, R8), or is still outside 0.5% of its final value inside the final
     window, has not started up within the run: its time is printed as the end of the final window (t0 plus the
     window, 250 us in the startup bench), a lower bound."""
@@ -96,7 +97,12 @@ def startup(a):
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
     t_end = a.t0 + a.periods * tc
     worst = None
-    for tag, node, inst in (("nom", "vref", "xdut"), ("pos", "vrefp", "xpos"), ("neg", "vrefn", "xneg")):
+    copies = {"nom": ("vref", "xdut"), "pos": ("vrefp", "xpos"), "neg": ("vrefn", "xneg")}
+    tags = [c for c in a.copies.split(",") if c]
+    if not tags or any(c not in copies for c in tags):
+        raise BenchFailure("--copies must name nom, pos or neg, got %r" % a.copies)
+    for tag in tags:
+        node, inst = copies[tag]
         v = _col(w, "v(%s)" % node)
         final = window_mean(t, v, a.t0, tc, a.periods)
         if not abs(final - VREF_NOM) <= ALIVE_TOL * VREF_NOM:
@@ -423,7 +429,8 @@ def bow(a):
     print("bow_vref_27c_v = %.6f" % v27)
     print("bow_27c_above_centre_mv = %.3f" % ((v27 - 0.5 * (vmax + vmin)) * 1e3))
 
-BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup, "step": step,
+BENCHES = {"idd": idd, "offset": offset, "ripple": ripple, "line": line, "startup": startup,
+           "startup_vos": startup, "step": step,
            "loop": loop, "noise": noise, "ladder": ladder, "vgwin": vgwin, "bow": bow}
 
 
@@ -435,6 +442,7 @@ def main(argv=None):
     p.add_argument("--periods", type=int, help="whole chopping periods in each window")
     p.add_argument("--root", default=".", help="the project's root (signoff starts scripts there)")
     p.add_argument("--tstep", type=float, help="time of the step (step), s")
+    p.add_argument("--copies", default="nom", help="startup: the copies in the deck, from nom, pos, neg")
     p.add_argument("--tcode", type=float, default=10e-6, help="time a code (ladder), s")
     a = p.parse_args(argv)
     try:

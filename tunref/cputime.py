@@ -3,7 +3,9 @@ folders that `signoff run` leaves under build/signoff/NAME/.
 
 Every deck of the project ends its .control with `rusage time`, so its run.log holds one or more lines
 'Total analysis time (seconds) = X' (the CPU time of its analyses, ngspice's own count); the trim bench sums its
-own decks' lines and prints 'trim: ngspice analysis CPU time X s over N runs' in its command.log. A run of a
+own decks' lines and prints 'trim: ngspice analysis CPU time X s over N runs' in its command.log, and every
+other command bench prints such a line of its own ('BENCH: CPU time X s over N runs' where its tools are not
+ngspice). A run of a
 planted fault is counted under 'fault NAME'. Netlist parsing and the post scripts are not in these figures;
 the total CPU time of `make test`, children included, is printed by .ci/run.
 
@@ -17,7 +19,9 @@ import re
 import sys
 
 DECK_RE = re.compile(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)")
-TRIM_RE = re.compile(r"(?:trim|noclk): ngspice analysis CPU time ([-+0-9.eE]+) s over (\d+) runs")
+# a command bench's own line: "BENCH: ngspice analysis CPU time X s over N runs" (trim, model) or
+# "BENCH: CPU time X s over N runs" (the logic bench and the flow: their tools' CPU time, children included)
+TRIM_RE = re.compile(r"(?m)^[A-Za-z_][A-Za-z0-9_]*: (?:ngspice analysis )?CPU time ([-+0-9.eE]+) s over (\d+) runs")
 LOGS = ("run.log", "command.log")
 
 
