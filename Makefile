@@ -1,5 +1,5 @@
 # TUNREF: the two commands of the README.
-#   make setup   installs what the tests use (pytest) and checks that the tools are on this machine
+#   make setup   installs what the tests and plots use (pytest, matplotlib) and checks that the tools are on this machine
 #   make test    the project's tests (pytest); the drawn cells (make layout); the pending list; the sign-off runs of
 #                the drawn cells' own configurations, then of the whole reference; then the CPU table per bench
 #   make layout  the drawn cells, by Magic from layout/*.tcl, into build/layout/ (nothing built is committed)
@@ -11,10 +11,10 @@ CONFIG := signoff/tunref.toml
 # the drawn cells' own configurations (kind analog): DRC, LVS and one row on each block alone
 CELL_CONFIGS := signoff/tunref_core.toml signoff/tunref_ota.toml signoff/tunref_chop.toml
 
-.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet clean
+.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet plots clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9' 'matplotlib>=3.7'
 	@for t in ngspice magic klayout signoff iverilog vvp verilator yosys openroad $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH; TUNREF needs it" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "setup: PDK_ROOT/sky130A not found" >&2; exit 1; }
@@ -63,6 +63,12 @@ RUN ?= build/signoff/tunref
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, the run's name as the table cites it" >&2; exit 1; }
 	$(PYTHON) -m tunref.datasheet $(RUN) --run "$(RUN_NAME)"
+
+# the datasheet's curves (doc/plot_*.png) from a whole signoff run's folder, the run named on each plot:
+#   make plots RUN=build/signoff/tunref RUN_NAME="CI run of commit abc1234"   (needs matplotlib: make setup)
+plots:
+	@test -n "$(RUN_NAME)" || { echo "plots: give RUN_NAME, the run's name as the plots cite it" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --run-name "$(RUN_NAME)"
 
 cputime:
 	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS))

@@ -2,9 +2,11 @@
 * A pfet_01v8_lvt source follower (body tied to its source, VREF) takes VREF from the loop node VG:
 * VREF = VG + Vsg. A PMOS current source from VDD, mirroring the pfet diode at IBP 13:1, feeds VREF
 * with IBP ~13 uA at 27 C (core legs 6 + R4 2.5 + follower ~4.5). One unit above the 12 uA budget: R4's share
-* of the core draw is not PTAT, so the follower's current is smallest at ss, -40 C (1.8 uA with 12 units,
-* ~2.5 uA with 13, against the 1.5 uA floor). The follower sinks what the core does not
-* take. The bias cell sinks ~1 uA PTAT from IBP, so the follower current stays PTAT-like with the core's draw.
+* of the core draw is not PTAT, so the follower's current is smallest at ss, -40 C (1.8 uA with 12 units, an
+* early estimate, against the 1.5 uA floor). The follower sinks what the core does not take; with the current
+* design it carries 5.85 uA at tt, 3.52 uA at ss_cold and 9.76 uA at ff_hot, and that is also the largest DC
+* load VREF can source within 0.1% (bench load, design review R18: 5.867 / 3.536 / 9.749 uA; the follower's
+* currents from a scratch copy of that deck with an ammeter in its drain). The bias cell sinks ~1 uA PTAT from IBP, so the follower current stays PTAT-like with the core's draw.
 * No cascode: at VDD 1.7 V the source has only 0.45 V above VREF 1.25 V; the loop gain takes care of
 * its finite output resistance (long L).
 * Mirror units are separate instances so each draws its own mismatch.
@@ -30,5 +32,5 @@ xm9 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 xm10 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 10 of 13
 xm11 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 11 of 13
 xm12 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 12 of 13
-xm13 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 13 of 13: keeps the follower near 2.5 uA at ss, -40 C (1.8 uA with 12)
+xm13 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 13 of 13: one unit above the 12 uA budget for the follower's current at ss, -40 C (3.52 uA, above)
 .ends tunref_out
