@@ -234,3 +234,13 @@ def test_budget_table_rows_and_tied_xti():
     text = mdl.budget_table(m, params, target, 27.0, mdl.read_trim_logs(CASES / "model_trim_logs"))
     assert "predicted inaccuracy" in text and "trim row, 2 samples" in text
     assert "=" not in text                                     # the bench prints it: no 'name = value' lines
+
+
+def test_sample_logs_leave_out_the_nominal_corners(tmp_path):
+    # a whole run's trim folder: the nominal corners beside the mismatch samples at tt
+    for where in ("tt", "ss_cold", "ff_hot", "tt_sample_1", "tt_sample_2"):
+        d = tmp_path / where
+        d.mkdir()
+        (d / "command.log").write_text("x\n")
+    got = [p.parent.name for p in mdl._sample_logs(tmp_path, "command.log")]
+    assert got == ["tt_sample_1", "tt_sample_2"]

@@ -420,12 +420,20 @@ def budget_table(model, params, target, t_trim, trim_samples=None, offset_rms_v=
     return "\n".join(lines)
 
 
+def _sample_logs(folder, name):
+    """The logs called name under folder; where signoff's mismatch-sample folders (CORNER_sample_N) are among them,
+    those only, so that the nominal corners of a whole run stay out of a spread of samples."""
+    paths = sorted(Path(folder).rglob(name))
+    samples = [p for p in paths if re.search(r"_sample_\d+$", p.parent.name)]
+    return samples or paths
+
+
 def read_trim_logs(folder):
     """The trim row's samples from the command.log files of a `trim` run (signoff's run folders): for each log,
     VREF at the kept code at each temperature (the last reading there) and the printed inaccuracy_pct. A log
     with a kept code but no readings at it, or no figure, is refused."""
     out = []
-    paths = sorted(Path(folder).rglob("command.log"))
+    paths = _sample_logs(folder, "command.log")
     if not paths:
         raise ModelError("no command.log under %s" % folder)
     rd = re.compile(r"code (\d+) at (-?[0-9.]+) C[^:]*: VREF ([0-9.]+) V")
@@ -454,7 +462,7 @@ def read_offset_logs(folder):
     """The offset row's samples (residual_uv, the magnitude of mean(SA - SB) of each sample) from the run.log files
     of an `offset` run: their rms, in volts."""
     vals = []
-    for p in sorted(Path(folder).rglob("run.log")):
+    for p in _sample_logs(folder, "run.log"):
         m = re.findall(r"(?m)^residual_uv = ([-+0-9.eE]+)\s*$", p.read_text(errors="replace"))
         vals += [float(x) for x in m]
     if not vals:
