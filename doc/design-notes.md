@@ -362,3 +362,77 @@ offset 29.6, startup 16.9, the reference_dead fault's startup runs 18.1) and 308
 and 1703 s on 8 cores (CI runs of commits 88caacb and 00ce286): the trim and offset cuts saved about 7 CPU-minutes
 and the busier machine cost them back in the faults. Fix: `signoff run` on every core again; the budget stays
 unmet (pending).
+
+## Model and datasheet step (step 3)
+
+**A fault's startup runs cost three copies.** The `reference_dead` fault reran the startup bench, whose deck held
+the product and its two copies with +-10 mV inside the choppers, at three corners: 14.7 and 18.1 CPU-minutes in
+the CI runs of commits 00ce286 and 88caacb. Fix (review R15, faults on one-copy benches): the startup bench is the
+product's copy alone (the locked `startup` row), and the offset copies are the bench `startup_vos` with a row of
+the project's own, `startup_offset`, at the same 200 us at every corner. At tt the one copy took 108.5 s of
+ngspice analysis and the two offset copies 282.4 s (`signoff sim signoff/tunref.toml startup --corner tt`, and
+`startup_vos`), settling at 50.11 us and 40.0 / 50.07 us. The fault alone (`signoff run signoff/tunref.toml --only
+faults`, this commit's tree) read 250 us at every corner, caught, in 116 + 139 + 142 s. Two copies cost 2.6 times
+one, not twice: their start-up edges fall at different times and the transient takes the union of both copies'
+time steps.
+
+**`signoff run --only faults` reruns the whole spec.** Run to check the faults alone, it started a clean
+specification run (`faults/clean-spec`, every trim sample among it) beside the faults; it was stopped once the
+three faults had read their figures (input_chopper_held: residual 3959.6 to 9941.9 uV; notch_switches_closed:
+ripple 30.7 to 54.5 mV; reference_dead: 250 us at every corner). Faults are therefore checked in the CI run itself.
+
+**The poly resistors make thermal noise in ngspice.** Before the noise estimate is trusted (known-here), one
+res_high_po unit segment of the core alone: its density at 1 kHz is sqrt(4kTR) to the printed digit at tt (1324.6
+ohm, 4.6859 nV/rtHz), ss_cold (1458.1 ohm, 4.3329) and ff_hot (1201.1 ohm, 5.139) (`signoff sim
+signoff/tunref.toml resnoise --corner C`, benches/resnoise.sp). So the `noise` bench's figure counts the
+resistors' thermal noise.
+
+**The model's Vbe needed more than XTI and EG.** The kit's pnp has VAR = 4.3 V, IKF = 0.39 mA and a base-emitter
+leakage (ISE, NE = 1.64). Left out, each moves dVbe by 0.04 to 0.4 mV, which becomes 0.4 to 4.7 mV at VREF. Fix:
+at each temperature the internal Vbe is fitted as N Vt ln Ic + b + Rhi Ic, and 1/beta as A + B Ic^p; RB and RE come
+from the terminal less the internal Vbe; XTI and EG are then fitted (4.978 and 1.1248 eV) and checked against the
+kit's 5 and 1.125 (the `model` bench at tt, `signoff sim` with the bench in a scratch configuration).
+
+**The model's first hand-worked core case had a ladder step of 0.36 mV**, outside the product search's 1.2 mV +-30%
+window, so the search refused it. Fix: Rnet 4 kohm with a tap-fraction step of 0.0075 (tests/cases/
+model_core_hand.json). **The model's trim-log reader missed the 27 C reading**, as it read only after the "kept
+code" line; it now reads the whole log and keeps the last reading at each temperature.
+
+**Hold repair ran out of buffers at the clock tree.** The control logic's first flow stopped in CTS with RSZ-0060
+("Max buffer count reached") after 102 hold buffers; before repair 60 endpoints missed hold, the worst by 1.08 ns.
+Cause: `set_clock_uncertainty 1.0` applied to hold as well as setup, and a hold check compares an edge with
+itself. Fix: 1.0 ns for setup and 0.05 ns for hold (flow/constraint.sdc); hold then took 18 buffers, and the final
+hold slack was 0.133 ns at the fast corner (`signoff sim` of the `flow` bench, scratch configuration).
+
+**Global placement spun on eight threads.** With NUM_CORES = 8 each of the two global placements of this
+~200-cell block took 24 s of wall time and 141 and 131 CPU-s, against 1.4 and 1.8 CPU-s on one thread (the
+"CPU time" lines of the flow's 3_*_place_gp*.log). Cause: OpenMP's default active wait. Fix: the flow runs with
+NUM_CORES = 1 (126 CPU-s for the whole flow; OMP_WAIT_POLICY=passive with 8 threads took 155 CPU-s).
+
+**A READY counter that trusted CLK alone passed the first logic bench.** A mutant of the RTL (applied by hand, not
+kept) that counted every notch edge without checking that PH1 had been low the edge before passed every check, as
+the bench's chopper always turned. Fix: the bench holds the chop state stuck high after a second NT, and READY
+must stay low until the chopper turns again (check `ready_waits_for_a_turning_chopper`).
+
+**The missing-clock fallback, second attempt (R3, R20), did not work either.** Two ramps on an lvt pfet's gate
+capacitance (+-0.6% over the corners, where a MIM capacitor moved +12.4 / -11.7%) time the divider clock's high and
+low halves against a res_high_po threshold (t_d 2.8 to 3.2 us); a ramp that reaches the threshold sets the flag F,
+which switches an AOI22 from CLK to an oscillator on the same ramps, and the hand-back waits for a CLK rising edge
+that ends an oscillator low half between 5/9 t_d and t_d; NT holds F low through start-up. A window stays balanced
+when CLK stops low; when it stops high one window holds t_d - 2.5 us extra (0.3 to 0.7 us, about 9.4 mV of VREF a
+microsecond with 10 mV inside the choppers). At tt a `noclk` bench (two copies, +10 and -10 mV inside the
+choppers, CLK stopped 200 to 400 us, 560 us) read 0.31% for the largest deviation and 0.22% from 100 us after each
+switch-over (aims 1% and 0.5%); at ss_cold and ff_hot F fell and rose again with CLK absent and VREF moved 1.8 to
+3.8%, so the post script gave no figure (scratch copies of the clock generator and scratch configurations,
+`signoff sim ... noclk --corner C`). Causes: static latches (F, K, ARM) switched by internal events that fall
+inside time steps of 11 to 207 ns (no CLK breakpoint is near them) settled on their midpoint or in the wrong
+state; and the timeout that set F ended itself within nanoseconds by resetting its own ramp (a 0.1 us delay of
+the reset fixed that with the clock generator alone). The fallback also made every transient cost 40 to 66% more
+CPU (startup at tt 107.1 against 74.8 s, with 9.8% more iterations over the same time points); 100 idle devices
+added to today's clock generator cost +59% alone, so the cost follows the device count (about 0.6% of a transient
+a MOS). On the way: an R C spread first read from a resistor's current at t = 0 of a uic transient was wrong
+(MIM with res_high_po spreads +20 / -17% over the corners, hence the gate capacitance); a hand-back window narrower
+than the oscillator's phase slip was skipped (VHB/VTH from 5/7 to 5/9). Not committed; the fallback stays pending.
+A third attempt would design to a budget of about 25 devices, hold its state on capacitor nodes rather than
+feedback latches (no midpoint to settle on), and check the false-detection margin (6% at ff_hot) under mismatch.
+

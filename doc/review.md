@@ -74,12 +74,12 @@ One line for each finding of the review of the first cut, with the test or run t
 | R15 | CPU budget 150 CPU-minutes: trim readings warm-started from the state before with the change predicted by the frozen loop's operating points, four temperatures (the bow's single peak at 30 C, `bow` at every corner), deck windows of 4 periods from 200 us instead of 10 from 200 us and runs of 245 to 365 us instead of 305 to 475, `trtol` 20, the offset bench one copy, faults on one-copy benches where a figure can fail (startup keeps `reference_dead`, the only bench that turns a dead reference into a failing figure) | the CI log's CPU time of `make test` and its table per bench (README) | see the README: CPU time and table of the CI run; before/after below |
 | R16 | The flip is numeric (design notes, "What flipped the latch"): six samples that flipped ran clean with Gear, 0.2 ns edges and no guards; fight-free C2MOS latches flipped too without guards | that table (scratch runs of the old trim deck); every bench and the trim search without guards (CI) | guards out of every bench and the trim search; fight-free latches not taken: open, pending `tunref-fight-free-latches` |
 | R17 | The pnp units set the tilt (the kit ties each unit's XTI to its Is mismatch): Q1 4 units and Q2 36 instead of 1 and 8; trim target 1.250 V + 2.68 mV | `tilt` bench (core and trim cell, ideal amplifier, 20 samples) with one class of mismatch off at a time (scratch); table below | rms tilt at -40 / 125 C 0.73 / 1.37 mV before, 0.42 / 0.80 mV after; the accuracy row over 20 samples in CI |
-| R18 | belongs to step 3 (the `load` bench) | - | open: pending `tunref-load-bench` |
+| R18 | A `load` bench (step 3): the largest DC load from VREF to ground with VREF within 0.1% of its unloaded value, from two operating points of the frozen loop in both chopper states; a row of the project's own (`load`, at least 3 uA, every corner) holds the range the datasheet states | `load` at every corner (CI); one chopped transient at tt with 5.0, 5.7 and 6.0 uA loads (scratch, benches/load.sp's comments) | LOAD_RESULT |
 | R19 | A project row `residual_3sigma` on `ripple.residual_3sigma_uv` (<= 60 uV, every corner); goal, 'tool:' row and script retired; the held-chopper fault aimed at it; the ripple bench's alive window widened by the shift a failed chopper gives its deliberate 10 mV (12.3%) | the row in CI; the fault in a faults-only run and in CI | row met at every corner (CI); fault caught (faults-only run, below) |
-| R20 | A detector that learns CLK's half periods and a local oscillator on them, built and tried; not taken: it failed in the whole loop (design notes, "The missing-clock fallback") | a `noclk` bench (three copies, CLK held 200 us) on the tried design | open: pending `tunref-missing-clock`; if CLK stops, the chopper stops |
+| R20 | Two designs built and tried, neither taken: a detector that learns CLK's half periods with an oscillator on them (failed in the whole loop), and ramps on gate capacitance against a resistor threshold with an AOI clock switch (met both aims at tt, failed at ss_cold and ff_hot, +40 to 66% CPU in every transient) (design notes, "The missing-clock fallback", "second attempt") | a `noclk` bench (CLK held 200 us after start-up, +-10 mV inside the choppers) on each tried design, scratch | open: pending `tunref-missing-clock`; second attempt at tt 0.31% / 0.22% against 1% / 0.5%, at ss_cold and ff_hot VREF 1.8 to 3.8% off; if CLK stops, the chopper stops |
 | R21 | `input_chopper_held` now patches the wiring (`spice/tunref.spice` and the bench wiring that mirrors it), where the simulated netlist changes | a faults-only `signoff run ... --only faults` before CI (below) | all three faults caught |
 | R22 | The trim bench lists the core, the OTA and the chopper in `cell`; `tunref/trim.py` refuses a netlist that lacks one, and its log names the netlist and its extracted capacitors | pytest `test_main_refuses_netlist_without_drawn_block`; the trim logs of CI | pytest green; CI trim logs name build/.../cells.spice with the extracted wiring |
-| R23 | belongs to step 3 (the `model` bench) | - | open: pending `tunref-model-code` |
+| R23 | The `model` bench runs the product's trim search on the transistors at tt and compares the model's VREF(T) with the transistors' at the transistors' kept code, at seven temperatures; it prints the model's own search's code and whether it is the same (`code_model`, `model_same_code`) apart from the row's figure | `model` at tt (CI) | MODEL_RESULT |
 
 R3 stays open (the fallback above). R13 is closed by R15's budget and its CI figures in the README.
 
