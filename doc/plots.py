@@ -191,15 +191,20 @@ def plot_trim(folder, corner, out, run):
         temps = sorted(curve)
         err = [(curve[x] - VREF_NOM) / VREF_NOM * 100 for x in temps]
         nominal = where == corner
-        ax.plot(temps, err, marker="o", ms=3, lw=1.8 if nominal else 0.8, color="k" if nominal else None,
-                label="%s (code %d)" % ("nominal" if nominal else where.replace(corner + "_", ""), kept))
+        # the bench reads VREF at a few temperatures only: markers are the readings, dotted lines only join them
+        first_sample = not nominal and not any(w != corner for w in wheres[:wheres.index(where)])
+        ax.plot(temps, err, marker="o", ms=3, ls="--" if nominal else ":", lw=1.5 if nominal else 0.7,
+                color="k" if nominal else "tab:blue",
+                label=("nominal (code %d)" % kept) if nominal else
+                ("mismatch samples (%d)" % sum(w != corner for w in wheres) if first_sample else None))
     for s in (BAND_PCT, -BAND_PCT):
         ax.axhline(s, color="r", ls="--", lw=0.8)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("VREF - 1.25 V (%)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="lower center")
-    save(fig, out, "plot_trim_vref.png", "Trimmed VREF(T), %s, %d runs (red: +-0.5 %%)" % (corner, len(wheres)), run)
+    save(fig, out, "plot_trim_vref.png", "Trimmed VREF(T), %s, %d runs: readings at the trim bench's temperatures, lines only join them "
+         "(red: +-0.5 %%)" % (corner, len(wheres)), run)
 
 
 def unity(f, db, ph):

@@ -10,6 +10,8 @@ phase toggling every half period of the window. A run that fails this gives no f
 
 import math
 import os
+import re
+import subprocess
 
 VREF_NOM = 1.25          # V, the specification's output
 ALIVE_TOL = 0.03         # VREF within 3% of nominal, else the run is dead (R8)
@@ -136,3 +138,41 @@ def env_float(name):
         return float(os.environ[key])
     except ValueError:
         raise BenchFailure("environment variable %s=%r is not a number" % (key, os.environ[key]))
+
+
+# ---- one ngspice run of a command bench (the trim search, the model bench) -------------------------------------
+CPU_RE = re.compile(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)")
+TEMP_RE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+class NgspiceRun:
+    """What one `ngspice -b` run of a deck left: its log's text, exit code, analysis CPU time (its `rusage time`
+    lines), the first of the caller's fault patterns that the log matches (or None), and the temperatures its
+    analyses ran at."""
+
+    def __init__(self, deck, log, text, rc, cpu_s, fault, temps):
+        self.deck, self.log, self.text, self.rc = deck, log, text, rc
+        self.cpu_s, self.fault, self.temps = cpu_s, fault, temps
+
+    def failure(self):
+        """Why the run gives nothing (a non-zero exit, a fault pattern in its log), or None."""
+        if self.rc != 0:
+            return "ngspice exited with %d on %s (see %s)" % (self.rc, self.deck.name, self.log.name)
+        if self.fault:
+            return "%s: ngspice reports '%s' (see %s)" % (self.deck.name, self.fault, self.log.name)
+        return None
+
+
+def run_ngspice(deck, text, workdir, faults, ngspice="ngspice"):
+    """Write text to the deck file (a Path in workdir), run `ngspice -b` on it in workdir with its output in the
+    .log beside it, and read the log. The caller decides what a non-zero exit, a fault pattern or a missing
+    temperature means for its bench."""
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as f:
+        rc = subprocess.call([ngspice, "-b", str(deck)], stdout=f, stderr=subprocess.STDOUT, cwd=str(workdir))
+    out = log.read_text(errors="replace")
+    fault = next((p for p in faults if re.search(p, out)), None)
+    return NgspiceRun(deck, log, out, rc, sum(float(x) for x in CPU_RE.findall(out)), fault,
+                      [float(x) for x in TEMP_RE.findall(out)])
+

@@ -41,15 +41,17 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from tunref import model as mdl
 from tunref import trim
-from tunref.measure import BenchFailure, read_wrdata, window_mean
+from tunref.measure import BenchFailure, read_wrdata, run_ngspice, window_mean
 
 NGSPICE = "ngspice"
+# log lines that void a block run even when ngspice exits 0
+NGSPICE_FAULTS = (r"(?im)^\s*error\b", r"(?i)singular matrix", r"(?i)simulation\(s\) aborted",
+                  r"(?i)no convergence", r"(?i)could not find")
 PNP_CURRENTS_A = [0.03e-6 * (1.7 / 0.03) ** (k / 10.0) for k in range(11)]   # 0.03..1.7 uA, x1.5 steps:
 # Q2's units run at 0.05..0.1 uA and Q1's at 0.45..0.95 uA over -40..125 C (a leg 2.73 uA at tt, 27 C)
 TEMP_STEP_C = 5.0
@@ -304,25 +306,15 @@ class Blocks:
 
     def run(self, name, text, temps):
         deck = self.workdir / (name + ".sp")
-        log = self.workdir / (name + ".log")
-        deck.write_text(text)
-        with open(log, "w") as f:
-            rc = subprocess.call([NGSPICE, "-b", str(deck)], stdout=f, stderr=subprocess.STDOUT,
-                                 cwd=str(self.workdir))
-        out = log.read_text(errors="replace")
-        self.cpu_s += sum(float(x) for x in re.findall(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", out))
+        r = run_ngspice(deck, text, self.workdir, NGSPICE_FAULTS, NGSPICE)
+        self.cpu_s += r.cpu_s
         self.runs += 1
-        if rc != 0:
-            raise BenchError("ngspice exited with %d on %s (see %s)" % (rc, deck.name, log.name))
-        for pat in (r"(?im)^\s*error\b", r"(?i)singular matrix", r"(?i)simulation\(s\) aborted",
-                    r"(?i)no convergence", r"(?i)could not find"):
-            if re.search(pat, out):
-                raise BenchError("%s: ngspice reports '%s' (see %s)" % (deck.name, pat, log.name))
-        seen = [float(x) for x in re.findall(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", out)]
+        if r.failure():
+            raise BenchError(r.failure())
         for t in temps:
-            if not any(abs(s - t) < 1e-6 for s in seen):
-                raise BenchError("%s: no analysis ran at %g C (see %s)" % (deck.name, t, log.name))
-        return out
+            if not any(abs(s - t) < 1e-6 for s in r.temps):
+                raise BenchError("%s: no analysis ran at %g C (see %s)" % (deck.name, t, r.log.name))
+        return r.text
 
     @staticmethod
     def values(log, marker):

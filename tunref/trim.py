@@ -26,11 +26,10 @@ Any failed simulation or refused search exits non-zero with the reason and no fi
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from tunref.measure import BenchFailure, check_alive, read_wrdata, window_mean
+from tunref.measure import BenchFailure, check_alive, read_wrdata, run_ngspice, window_mean
 
 # The bench's blocks (signoff's `cell`) are the drawn ones, DRAWN below: $SIGNOFF_NETLIST holds them, drawn and
 # extracted. The other leaves come from their schematics in spice/.
@@ -86,6 +85,9 @@ TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2
 # run on a netlist that lacks one of them (review R22), since it would then trim a schematic in their place.
 DRAWN = ("tunref_core", "tunref_ota", "tunref_chop")
 NGSPICE = "ngspice"
+# log lines that void a run even when ngspice exits 0
+NGSPICE_FAULTS = (r"(?im)^\s*error\b", r"(?i)timestep too small", r"(?i)simulation\(s\) aborted",
+                  r"(?i)singular matrix")
 
 
 class TrimError(Exception):
@@ -336,27 +338,17 @@ class Bench:
     # ---- runs ----
     def _ngspice(self, deck_text, name, temp_c):
         deck_path = self.workdir / (name + ".sp")
-        log_path = self.workdir / (name + ".log")
         for ext in (".dat", ".state"):
             old = self.workdir / (name + ext)
             if old.exists():
                 old.unlink()
-        deck_path.write_text(deck_text)
-        with open(log_path, "w") as log:
-            rc = subprocess.call([NGSPICE, "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                 cwd=str(self.workdir))
-        text = log_path.read_text(errors="replace")
-        self.cpu_s += sum(float(x) for x in re.findall(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", text))
+        r = run_ngspice(deck_path, deck_text, self.workdir, NGSPICE_FAULTS, NGSPICE)
+        self.cpu_s += r.cpu_s
         self.runs += 1
-        if rc != 0:
-            raise SimError("ngspice exited with %d on %s (see %s)" % (rc, deck_path.name, log_path.name))
-        for pat in (r"(?im)^\s*error\b", r"(?i)timestep too small", r"(?i)simulation\(s\) aborted",
-                    r"(?i)singular matrix"):
-            if re.search(pat, text):
-                raise SimError("%s: ngspice reports '%s' (see %s)" % (deck_path.name, pat, log_path.name))
-        temps_seen = [float(x) for x in re.findall(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)", text)]
-        if not temps_seen or any(abs(t - temp_c) > 1e-6 for t in temps_seen):
-            raise SimError("%s: the analysis ran at %s C, not at %g C" % (deck_path.name, temps_seen, temp_c))
+        if r.failure():
+            raise SimError(r.failure())
+        if not r.temps or any(abs(t - temp_c) > 1e-6 for t in r.temps):
+            raise SimError("%s: the analysis ran at %s C, not at %g C" % (deck_path.name, r.temps, temp_c))
         state = self.workdir / (name + ".state")
         if not state.is_file():
             raise SimError("%s: no state written (%s)" % (deck_path.name, state.name))
