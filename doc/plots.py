@@ -203,8 +203,8 @@ def plot_trim(folder, corner, out, run):
     ax.set_ylabel("VREF - 1.25 V (%)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6, ncol=3, loc="lower center")
-    save(fig, out, "plot_trim_vref.png", "Trimmed VREF(T), %s, %d runs: readings at the trim bench's temperatures, lines only join them "
-         "(red: +-0.5 %%)" % (corner, len(wheres)), run)
+    save(fig, out, "plot_trim_vref.png", "Trimmed VREF(T), %s, %d runs: the trim bench's readings, joined by lines (red: +-0.5 %%)"
+         % (corner, len(wheres)), run)
 
 
 def unity(f, db, ph):

@@ -21,6 +21,9 @@ ROWS = [
     {"name": "model", "figure": "model.max_err_mv", "max": 1, "unit": "mV", "about": "model against transistors"},
     {"name": "noise", "figure": "noise.vn_1k_uv", "max": 1, "unit": "uV/rtHz", "stretch": True,
      "about": "output noise at 1 kHz, an estimate"},
+    {"name": "load", "figure": "load.max_load_ua", "min": 2, "unit": "uA", "samples": 1,
+     "about": "load range"},
+    {"name": "line", "figure": "line.dvref_mv", "max": 1, "unit": "mV", "about": "|Vref| of a row"},
 ]
 PENDING = {"tunref:spec:model"}
 
@@ -44,13 +47,17 @@ def test_table_from_values(tmp_path):
     # accuracy: typ at tt, min and max over corners and samples
     line = next(x for x in body.splitlines() if x.startswith("| trimmed inaccuracy"))
     assert "| 0.202 | 0.25 | 0.323 | % | at most 0.5 | met |" in line
-    assert "2 samples at tt" in line
+    assert "tt, ss_cold, ff_hot; 2 samples at tt" in line
     assert "| loop phase margin | tt, ss_cold, ff_hot | 88 | 89.5 | 91 | deg | at least 55 | met |" in body
     assert "| output noise at 1 kHz, an estimate | tt, ss_cold, ff_hot | 1.32 | 1.45 | 1.54 | uV/rtHz |" \
         " at most 1 | missed (stretch) |" in body
     # the model row has no value but is on the pending list: not built
     assert "| model against transistors | - | - | - | - | mV | at most 1 | not built (pending) |" in body
-    assert "| DC load current" in body and "| 2.5 | 40.5 | 60 | uA |" in body
+    # a row over samples only takes its bench's nominal figures from the run's logs
+    line = next(x for x in body.splitlines() if x.startswith("| load range"))
+    assert "| tt, ss_cold, ff_hot; 1 samples at tt | 2.5 | 40.5 | 60 | uA | at least 2 | met |" in line
+    # a pipe in a row's words is escaped, not a new column
+    assert "| \\|Vref\\| of a row |" in body
 
 
 def test_a_missing_values_file_fails(tmp_path):
@@ -58,9 +65,10 @@ def test_a_missing_values_file_fails(tmp_path):
         datasheet.table(_folder(tmp_path, values=None), "x", ROWS, PENDING)
 
 
-def test_a_missing_load_bench_fails(tmp_path):
-    with pytest.raises(datasheet.SheetError, match="load"):
-        datasheet.table(_folder(tmp_path, load=False), "x", ROWS, PENDING)
+def test_a_samples_row_without_nominal_logs_keeps_its_samples(tmp_path):
+    body = datasheet.table(_folder(tmp_path, load=False), "x", ROWS, PENDING)
+    line = next(x for x in body.splitlines() if x.startswith("| load range"))
+    assert "| 1 samples at tt | 3 | - | 3 | uA |" in line
 
 
 def test_markers_must_be_there():

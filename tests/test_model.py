@@ -244,3 +244,14 @@ def test_sample_logs_leave_out_the_nominal_corners(tmp_path):
         (d / "command.log").write_text("x\n")
     got = [p.parent.name for p in mdl._sample_logs(tmp_path, "command.log")]
     assert got == ["tt_sample_1", "tt_sample_2"]
+
+
+def test_offset_logs_read_the_post_scripts_figures(tmp_path):
+    # signoff run leaves the offset bench's figure in each sample's post.log
+    for n, v in ((1, 3.0), (2, 4.0)):
+        d = tmp_path / ("tt_sample_%d" % n)
+        d.mkdir()
+        (d / "run.log").write_text("Total analysis time (seconds) = 60\n")
+        (d / "post.log").write_text("residual_uv = %g\n" % v)
+    rms, n = mdl.read_offset_logs(tmp_path)
+    assert n == 2 and abs(rms - math.sqrt((9 + 16) / 2) * 1e-6) < 1e-12

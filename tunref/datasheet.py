@@ -2,8 +2,9 @@
 
 Every figure comes from one run's folder, never typed: the rows' figures from `spec/values.csv` (signoff writes
 it for every row, at each corner and mismatch sample), the limits and the rows' words from the project's
-configuration (signoff/tunref.toml and the locked limits it includes), and the `load` bench's figure, which no row
-judges (design review R18), from that bench's own log in the same folder. The tables replace what lies between
+configuration (signoff/tunref.toml and the locked limits it includes), and, for a row over mismatch samples (whose
+values.csv holds the samples only), its bench's figures at the nominal corners from that bench's logs in the
+same folder. The tables replace what lies between
 the marker lines
 
     <!-- electrical-table: begin -->  ...  <!-- electrical-table: end -->
@@ -124,11 +125,13 @@ def table(folder, run_name, rows=None, pending=None):
     values = read_values(folder)
     pending = pending_keys() if pending is None else pending
     lines = [
-        "Written by `make datasheet` (tunref/datasheet.py) from the %s: its `spec/values.csv` and, for the load"
-        % run_name,
-        "range, the `load` bench's logs. Typ is the tt corner; Min and Max run over the three corners "
-        "(tt 1.8 V 27 C,",
-        "ss_cold 1.7 V -40 C, ff_hot 1.9 V 125 C) and the mismatch samples at tt. A stretch row gates nothing.",
+        "Written by `make datasheet` (tunref/datasheet.py) from the %s: its `spec/values.csv`," % run_name,
+        "and for a row over mismatch samples its bench's figures at the nominal corners from the same run's logs.",
+        "Typ is the tt corner; Min and Max run over the three corners (tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ff_hot",
+        "1.9 V 125 C) and the mismatch samples at tt. In every analog row five of the eight cells are schematics",
+        "(the core, the OTA and the input chopper drawn and extracted); \"part schematic\" marks the rows that",
+        "signoff reports so (the trim and model benches include those five from spice/ too). A stretch row gates",
+        "nothing.",
         "",
         "| parameter | conditions | min | typ | max | unit | limit | status |",
         "|---|---|---|---|---|---|---|---|",
@@ -136,21 +139,27 @@ def table(folder, run_name, rows=None, pending=None):
     for row in rows:
         name = row["name"]
         vals = values.get(name)
-        about = row.get("about", name).split(";")[0].split(":")[0].strip()
+        about = row.get("about", name).split(";")[0].split(":")[0].strip().replace("|", "\\|")
         if not vals:
             if any(k.endswith(":spec:" + name) for k in pending):
                 lines.append("| %s | - | - | - | - | %s | %s | not built (pending) |"
                              % (about, row.get("unit", ""), _limit(row)))
                 continue
             raise SheetError("row %s has no value in %s/spec/values.csv" % (name, folder))
+        if row.get("samples") and not any(w in CORNERS for w, _v, _u, _n in vals):
+            # a row over mismatch samples keeps only the samples in values.csv; its bench's figure at the nominal
+            # corners stands in the same run's logs (the trim bench runs there too)
+            bench, fig = row["figure"].split(".", 1)
+            try:
+                nominal = bench_figures(folder, bench, fig)
+            except SheetError:
+                nominal = {}
+            vals = vals + [(w, v, row.get("unit", ""), "log") for w, v in nominal.items() if w in CORNERS]
         nums = [v for _w, v, _u, _n in vals]
         typ = [v for w, v, _u, _n in vals if w == "tt"]
         samples = [w for w, _v, _u, _n in vals if "sample" in w]
-        corners = sorted({w.split()[0] for w, _v, _u, _n in vals}, key=lambda c: CORNERS.index(c)
-                         if c in CORNERS else 9)
-        cond = ", ".join(corners)
-        if samples:
-            cond += "; %d samples at tt" % len(samples)
+        corners = [c for c in CORNERS if any(w == c for w, _v, _u, _n in vals)]
+        cond = "; ".join(x for x in (", ".join(corners), "%d samples at tt" % len(samples) if samples else "") if x)
         if any(n == "schematic" for _w, _v, _u, n in vals):
             cond += "; part schematic"
         ok = all(_met(row, v) for v in nums)
@@ -158,11 +167,6 @@ def table(folder, run_name, rows=None, pending=None):
         lines.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (
             about, cond, _fmt(min(nums)), _fmt(typ[0]) if typ else "-", _fmt(max(nums)), row.get("unit", ""),
             _limit(row), status))
-    load = bench_figures(folder, "load", "max_load_ua")
-    lines.append("| DC load current VREF can source, VREF within 0.1%% of its unloaded value (`load` bench, no row) "
-                 "| %s | %s | %s | %s | uA | - | measured |" % (
-                     ", ".join(sorted(load, key=lambda c: CORNERS.index(c) if c in CORNERS else 9)),
-                     _fmt(min(load.values())), _fmt(load.get("tt")), _fmt(max(load.values()))))
     return "\n".join(lines) + "\n"
 
 

@@ -383,7 +383,9 @@ def budget_table(model, params, target, t_trim, trim_samples=None, offset_rms_v=
              % temps, "|---|---|---|---|---|"]
     sums = {"mismatch": [0.0, 0.0], "spread": [0.0, 0.0], "offset": [0.0, 0.0]}
     for kind, name, fig, s in rows:
-        lines.append("| %s | %s | %s | %.3f | %.3f |" % (name, kind, fig, abs(s[0]) * 1e3, abs(s[1]) * 1e3))
+        # a '|' in a kit figure's words (a parallel pair) would open a new column of the markdown table
+        lines.append("| %s | %s | %s | %.3f | %.3f |" % (name, kind, fig.replace("|", "\\|"), abs(s[0]) * 1e3,
+                                                          abs(s[1]) * 1e3))
         sums[kind] = [a + b * b for a, b in zip(sums[kind], s)]
     # quantisation: the kept code within half a step of the continuous one, uniform: sigma step / sqrt(12)
     c0 = min(int(model.trim_continuous(target, t_trim)), 62)
@@ -459,14 +461,15 @@ def read_trim_logs(folder):
 
 
 def read_offset_logs(folder):
-    """The offset row's samples (residual_uv, the magnitude of mean(SA - SB) of each sample) from the run.log files
-    of an `offset` run: their rms, in volts."""
+    """The offset row's samples (residual_uv, the magnitude of mean(SA - SB) of each sample) from the post.log files
+    of an `offset` run (where its post script prints the figure; run.log where there is none): their rms, in
+    volts."""
     vals = []
-    for p in _sample_logs(folder, "run.log"):
+    for p in _sample_logs(folder, "post.log") or _sample_logs(folder, "run.log"):
         m = re.findall(r"(?m)^residual_uv = ([-+0-9.eE]+)\s*$", p.read_text(errors="replace"))
         vals += [float(x) for x in m]
     if not vals:
-        raise ModelError("no residual_uv figure in any run.log under %s" % folder)
+        raise ModelError("no residual_uv figure in any post.log or run.log under %s" % folder)
     return math.sqrt(sum(v * v for v in vals) / len(vals)) * 1e-6, len(vals)
 
 

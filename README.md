@@ -38,10 +38,76 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 
 ## Results
 
-The table below is written by `make datasheet` from the CI run that it names; until that run, it is empty.
+From the CI run of commit 5c326bf (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
+HOME): **`signoff run signoff/tunref.toml` ended `SIGNOFF PASS`**, every row of the specification and of the
+project's own met (spec 16 of 16 items passed after 1160 s; faults 4 of 4 caught after 158 s; lock passed), and
+the drawn cells' own configurations (`signoff/tunref_core.toml`, `tunref_ota.toml`, `tunref_chop.toml`) each
+ended `SIGNOFF PASS`: DRC (the kit's KLayout deck and Magic's rules) and LVS clean, their rows met at three
+corners. The core, the OTA and the input chopper are simulated drawn and extracted (wiring capacitance); the trim
+cell, notch, follower, clock generator and bias cell as schematics. The stretch rows `noise` (an estimate) and
+`drift` gate nothing and are missed. The parts still not built are in `signoff/pending` (keys without a colon,
+so nothing there fails a row): the missing-clock fallback above all (see Status). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has the same table with the model's error budget and the curves.
 
 <!-- electrical-table: begin -->
+Written by `make datasheet` (tunref/datasheet.py) from the CI run of commit 5c326bf: its `spec/values.csv`,
+and for a row over mismatch samples its bench's figures at the nominal corners from the same run's logs.
+Typ is the tt corner; Min and Max run over the three corners (tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ff_hot
+1.9 V 125 C) and the mismatch samples at tt. In every analog row five of the eight cells are schematics
+(the core, the OTA and the input chopper drawn and extracted); "part schematic" marks the rows that
+signoff reports so (the trim and model benches include those five from spice/ too). A stretch row gates
+nothing.
+
+| parameter | conditions | min | typ | max | unit | limit | status |
+|---|---|---|---|---|---|---|---|
+| trimmed inaccuracy | tt, ss_cold, ff_hot; 20 samples at tt | 0.202 | 0.2496 | 0.3214 | % | at most 0.5 | met |
+| residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 0.609 | - | 41.85 | uV | at most 60 | met |
+| chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.0163 | 0.0357 | 0.0532 | mV | at most 0.5 | met |
+| \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0055 | 0.0115 | 0.0327 | mV | at most 1 | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.08 | 50.11 | 65.15 | us | at most 200 | met |
+| loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.05 | 88.34 | 88.69 | deg | at least 55 | met |
+| overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0.019 | 0.019 | 0.217 | % | at most 10 | met |
+| supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 25.92 | 25.92 | 25.92 | uA | at most 60 | met |
+| largest \|Vref_model(T) - Vref_transistors(T)\| on trimmed Vref from -40 to 125 C | tt | 0.1199 | 0.1199 | 0.1199 | mV | at most 1 | met |
+| output noise at 1 kHz, an estimate | tt, ss_cold, ff_hot; part schematic | 1.325 | 1.325 | 1.538 | uV/rtHz | at most 1 | missed (stretch) |
+| trimmed box-method drift, (max - min) / (1.25 V x 165 C), -40 to 125 C | tt, ss_cold, ff_hot | 22.88 | 26.29 | 27.89 | ppm/C | at most 20 | missed (stretch) |
+| residual of a 10 mV (3-sigma) offset inside the choppers, \|mean(SA - SB)\| over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 2.584 | 2.584 | 30.09 | uV | at most 60 | met |
+| start-up time as the startup row, with +-10 mV (3-sigma) inside the choppers | tt, ss_cold, ff_hot; part schematic | 40.1 | 50.07 | 75.07 | us | at most 200 | met |
+| largest DC load from VREF to ground with VREF within 0.1% of its no-load value, frozen loop, the lower of the two chopper states | tt, ss_cold, ff_hot; part schematic | 3.536 | 5.867 | 9.749 | uA | at least 3 | met |
+| failed checks of the control logic's self-checking bench (write in reset, write while NT high, CLK lost and regained, normal write) and its Verilator lint | tt | 0 | 0 | 0 | checks | at most 0 | met |
+| worst setup slack of the control logic after routing, over sky130hd's ss 1.60 V -40 C and ff 1.95 V -40 C (CLK constrained at 1 MHz, SCK at 2 MHz) | tt | 98.19 | 98.19 | 98.19 | ns | at least 0 | met |
+| worst hold slack of the control logic after routing, over sky130hd's slow and fast corners | tt | 0.133 | 0.133 | 0.133 | ns | at least 0 | met |
+| violations in the flow's final detailed-route DRC report | tt | 0 | 0 | 0 | violations | at most 0 | met |
 <!-- electrical-table: end -->
+
+**CPU time of `make test`: 153 CPU-minutes** (9199 s: user 151m9.0s, system 2m10.3s, by `.ci/run`'s own line and
+by bash's `time` around it) against the budget of 180 after step 3 (design review R15); **wall time 1341 s** on
+8 cores (`signoff run` of the whole reference 1318 s). Of the ngspice analysis time the step-3 benches take 5.1
+CPU-minutes (model 2.8, the control logic's flow 1.6, load 0.7, logic 0.0), which leaves about 148 for the
+step-2 sign-off against its 150 (an estimate: the tools' time outside ngspice is not split per bench). The CPU table per bench (ngspice's own analysis time, or the command
+bench's tools', `tunref/cputime.py`, printed in the CI log):
+
+| bench | runs | CPU-min |
+|---|---|---|
+| trim | 23 | 50.1 |
+| offset | 30 | 39.8 |
+| startup_vos | 3 | 11.2 |
+| step | 3 | 5.8 |
+| line | 3 | 4.6 |
+| startup | 3 | 4.4 |
+| fault notch_switches_closed: ripple | 3 | 3.7 |
+| ripple | 3 | 3.7 |
+| fault input_chopper_held: ripple | 3 | 3.6 |
+| fault reference_dead: startup | 3 | 3.5 |
+| noise | 3 | 3.0 |
+| model | 1 | 2.8 |
+| flow (control logic, ORFS) | 1 | 1.6 |
+| idd | 1 | 1.4 |
+| load | 3 | 0.7 |
+| loop | 3 | 0.6 |
+| chop_inj, ota_ac, core_ideal (the drawn cells' configurations) | 9 | 0.2 |
+| logic, and its fault | 2 | 0.0 |
+| all | 100 | 140.7 |
 
 
 ## Set-up and test
@@ -106,7 +172,8 @@ logic in SystemVerilog with its self-checking bench and its ORFS flow; the datas
 reviews (`ladder`, `vgwin`, `bow`, `tilt`, `resnoise`, which `signoff run` does not run as no row uses them);
 four planted faults; a CPU table per bench. Open, in `signoff/pending`: the missing-clock fallback (two designs
 tried and not taken: design notes), the fight-free latches (the latch flip is numeric), the VG window's margin,
-and the five cells not drawn.
+and the five cells not drawn. Until the fallback is built, CLK must run: if it stops, the chopper stops (the
+datasheet's Limits).
 
 The benches simulate with Gear integration, a truncation-error tolerance of 20 and 0.2 ns clock edges, without
 time-step guards (`doc/design-notes.md`, "What flipped the latch").

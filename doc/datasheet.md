@@ -78,6 +78,34 @@ Write each code through `tunref_ctrl`'s serial port; it loads at the next notch 
 ## Electrical characteristics
 
 <!-- electrical-table: begin -->
+Written by `make datasheet` (tunref/datasheet.py) from the CI run of commit 5c326bf: its `spec/values.csv`,
+and for a row over mismatch samples its bench's figures at the nominal corners from the same run's logs.
+Typ is the tt corner; Min and Max run over the three corners (tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ff_hot
+1.9 V 125 C) and the mismatch samples at tt. In every analog row five of the eight cells are schematics
+(the core, the OTA and the input chopper drawn and extracted); "part schematic" marks the rows that
+signoff reports so (the trim and model benches include those five from spice/ too). A stretch row gates
+nothing.
+
+| parameter | conditions | min | typ | max | unit | limit | status |
+|---|---|---|---|---|---|---|---|
+| trimmed inaccuracy | tt, ss_cold, ff_hot; 20 samples at tt | 0.202 | 0.2496 | 0.3214 | % | at most 0.5 | met |
+| residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 0.609 | - | 41.85 | uV | at most 60 | met |
+| chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.0163 | 0.0357 | 0.0532 | mV | at most 0.5 | met |
+| \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0055 | 0.0115 | 0.0327 | mV | at most 1 | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.08 | 50.11 | 65.15 | us | at most 200 | met |
+| loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.05 | 88.34 | 88.69 | deg | at least 55 | met |
+| overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0.019 | 0.019 | 0.217 | % | at most 10 | met |
+| supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 25.92 | 25.92 | 25.92 | uA | at most 60 | met |
+| largest \|Vref_model(T) - Vref_transistors(T)\| on trimmed Vref from -40 to 125 C | tt | 0.1199 | 0.1199 | 0.1199 | mV | at most 1 | met |
+| output noise at 1 kHz, an estimate | tt, ss_cold, ff_hot; part schematic | 1.325 | 1.325 | 1.538 | uV/rtHz | at most 1 | missed (stretch) |
+| trimmed box-method drift, (max - min) / (1.25 V x 165 C), -40 to 125 C | tt, ss_cold, ff_hot | 22.88 | 26.29 | 27.89 | ppm/C | at most 20 | missed (stretch) |
+| residual of a 10 mV (3-sigma) offset inside the choppers, \|mean(SA - SB)\| over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 2.584 | 2.584 | 30.09 | uV | at most 60 | met |
+| start-up time as the startup row, with +-10 mV (3-sigma) inside the choppers | tt, ss_cold, ff_hot; part schematic | 40.1 | 50.07 | 75.07 | us | at most 200 | met |
+| largest DC load from VREF to ground with VREF within 0.1% of its no-load value, frozen loop, the lower of the two chopper states | tt, ss_cold, ff_hot; part schematic | 3.536 | 5.867 | 9.749 | uA | at least 3 | met |
+| failed checks of the control logic's self-checking bench (write in reset, write while NT high, CLK lost and regained, normal write) and its Verilator lint | tt | 0 | 0 | 0 | checks | at most 0 | met |
+| worst setup slack of the control logic after routing, over sky130hd's ss 1.60 V -40 C and ff 1.95 V -40 C (CLK constrained at 1 MHz, SCK at 2 MHz) | tt | 98.19 | 98.19 | 98.19 | ns | at least 0 | met |
+| worst hold slack of the control logic after routing, over sky130hd's slow and fast corners | tt | 0.133 | 0.133 | 0.133 | ns | at least 0 | met |
+| violations in the flow's final detailed-route DRC report | tt | 0 | 0 | 0 | violations | at most 0 | met |
 <!-- electrical-table: end -->
 
 ## Output drive
@@ -98,7 +126,67 @@ coldest, slowest corner); a larger or faster converter, or a resistor string, ne
 
 ## Error budget (model)
 
-The budget table is written from the CI run's `model` bench (its parameter file) and `trim` logs; until that run, it is empty.
+The model (`tunref/model.py`) computes VREF(T) of the core from its equations (the Vbe of Q1's 4 and Q2's 36
+units at their leg currents with the kit's XTI and EG, the resistor ratios and their temperature coefficients,
+the trim ladder's tap fractions, R3/R4, finite beta and base resistance, and the chopped loop's residual offset
+times 1/beta). Its parameters come from block runs of the `model` bench in the CI run of commit 5c326bf, on the
+drawn core extracted, at tt: a pnp unit fitted to N0 1.008, XTI 4.978 and EG 1.1248 eV (the kit's 5 and 1.125),
+BF0 15.06, RB 73.2 ohm; R1 19.89 kohm, R2a = R2b 185.61 kohm, R3 9.28 kohm, R4 548.43 kohm at 27 C; the trim
+network's tap fractions; the residual offset mean(SA - SB) of the transistors' reading at 27 C, -15.87 uV.
+
+Against the transistors (the whole loop, the product's trim search, VREF averaged over whole chopping periods),
+at the transistors' kept code 32 (design review R23), same bench and run:
+
+| T (C) | transistors (V) | model (V) | model - transistors (mV) |
+|---|---|---|---|
+| -40 | 1.249070 | 1.248950 | -0.120 |
+| 0 | 1.251757 | 1.251722 | -0.035 |
+| 27 | 1.252302 | 1.252307 | +0.005 |
+| 30 | 1.252302 | 1.252313 | +0.011 |
+| 60 | 1.251705 | 1.251747 | +0.042 |
+| 90 | 1.250047 | 1.250106 | +0.059 |
+| 125 | 1.246877 | 1.246926 | +0.049 |
+
+The largest difference, 0.120 mV at -40 C (row `model`, at most 1 mV), is mostly the loop's residual offset
+changing with temperature (-15.9 uV at 27 C, -22.9 uV at -40 C, times about 12), which the model holds at its
+27 C value. The model's own trim search keeps the same code, 32. The 27 C offset is taken from the same run that
+the model is compared with; the other temperatures are independent of it.
+
+The error budget after one trim at 27 C (`python3 -m tunref.model --budget` on the same run's parameter file,
+with the `trim` row's 20 mismatch samples and the `offset` row's 30 samples of the same CI run; sigma of the
+trimmed error at -40 and 125 C; kit figures from sky130A's `models_bjt.spice`, `models_global.spice`,
+`models_resistors.spice` and `parameters_res_nom.spice`):
+
+| error source | kind | kit figure (a unit, or the group) | sigma at -40 C (mV) | sigma at 125 C (mV) |
+|---|---|---|---|---|
+| pnp Is mismatch, XTI tied to it (Q1, 4 units) | mismatch | mm_is 0.216 % a unit | 0.316 | 0.612 |
+| pnp Is mismatch, XTI tied to it (Q2, 36 units) | mismatch | mm_is 0.216 % a unit | 0.096 | 0.186 |
+| pnp beta mismatch (Q1, 4 units) | mismatch | mm_bf 2.49 % a unit | 0.101 | 0.121 |
+| pnp beta mismatch (Q2, 36 units) | mismatch | mm_bf 2.49 % a unit | 0.035 | 0.041 |
+| resistor mismatch, R1 | mismatch | 0.288 % (15 units w 1.41 l 4.545) | 0.015 | 0.050 |
+| resistor mismatch, R2A | mismatch | 0.0942 % (140 units w 1.41 l 4.545) | 0.003 | 0.009 |
+| resistor mismatch, R2B | mismatch | 0.0942 % (140 units w 1.41 l 4.545) | 0.007 | 0.023 |
+| resistor mismatch, R3 | mismatch | 0.421 % (7 units w 1.41 l 4.545) | 0.017 | 0.022 |
+| resistor mismatch, R4 | mismatch | 0.0376 % (35 units w 1.41 l 66.83) | 0.002 | 0.002 |
+| resistor mismatch, RNET | mismatch | 0.203 % (shunt 8 units \|\| string 236 units) | 0.000 | 0.000 |
+| resistor mismatch, the string's tap | mismatch | tap fraction 1.02e+03 ppm | 0.000 | 0.000 |
+| saturation-current spread (all units) | spread | sw_rdp 3.75 % | 0.009 | 0.027 |
+| resistor spread, poly body (sheet) | spread | 3.5 % | 0.001 | 0.013 |
+| resistor spread, heads | spread | 2.5 % | 0.021 | 0.032 |
+| residual chopped offset (times 1/beta) | offset | 20.19 uV rms, offset row's samples | 0.052 | 0.073 |
+| trim quantisation, uniform over one code | mismatch | step 1.268 mV at 27 C | 0.287 | 0.476 |
+| **mismatch and quantisation, root sum of squares** | | | **0.451** | **0.810** |
+| **all sources, root sum of squares** | | | **0.455** | **0.814** |
+| curvature: nominal trimmed error (systematic, signed) | | | -0.758 | -2.589 |
+| **predicted inaccuracy, curvature + 3 sigma (all sources)** | | | 0.403 % | |
+| trim row, 20 mismatch samples at -40 C: mean error (signed) / sigma (mV), transistors | | | -0.674 / 0.425 | |
+| trim row, 20 mismatch samples at 125 C: mean error (signed) / sigma (mV), transistors | | | | -2.652 / 0.758 |
+| trim row, 20 samples: inaccuracy, transistors | | | 0.202 to 0.321 % | |
+
+The pnp units dominate: the kit ties each unit's XTI to its saturation-current mismatch, so the Is mismatch bends
+VREF(T) in a way one PTAT trim does not remove (design review R17), above all Q1's, a group of 4 units; then the
+trim's quantisation. The model predicts sigma 0.455 / 0.814 mV at -40 / 125 C, the 20 transistor-level samples
+give 0.425 / 0.758 mV, and their inaccuracy 0.202 to 0.321% against the model's 3-sigma estimate of 0.403%.
 
 ## Noise (estimate)
 
@@ -112,9 +200,30 @@ kit's poly resistors do make thermal noise in ngspice: one unit segment reads sq
 (`resnoise` bench, design notes). Neither the folding of wideband noise by the chopper nor the notch's sampling is
 in this figure.
 
+In the CI run of commit 5c326bf, at tt: the frozen `.noise` read 1.81 uV/rtHz at 1 kHz in either state, of which
+1.24 uV/rtHz is the chopped devices' flicker noise; the estimate is then 1.32 uV/rtHz, of which 0.16 uV/rtHz is
+the unchopped devices' flicker noise. Over the corners the estimate is 1.32 to 1.54 uV/rtHz, above the stretch
+row's 1 uV/rtHz (missed; the share of each thermal source has not been broken down).
+
 ## Curves
 
-The curves are drawn by `make plots` from the CI run that they name.
+Drawn by `make plots` (`doc/plots.py`) from the CI run of commit 5c326bf, at tt; each names its run.
+
+![trimmed VREF(T)](plot_trim_vref.png)
+*Trimmed VREF(T) of the nominal run and the 20 mismatch samples: the trim bench's readings at -40, 27, 30 and
+125 C at each kept code (lines only join them), against the ±0.5% band.*
+
+![loop gain](plot_loop.png)
+*Loop gain and phase in both frozen chopper states, notch switches closed (`loop` bench).*
+
+![start-up](plot_startup.png)
+*Start-up from a 10 us supply ramp (`startup` bench).*
+
+![ripple](plot_ripple.png)
+*Ripple at VREF over 4 whole chopping periods with 10 mV inside the choppers, 10 pF (`ripple` bench).*
+
+![line](plot_line.png)
+*VREF at 1.7 and 1.9 V (`line` bench).*
 
 ## Layout
 

@@ -436,3 +436,11 @@ than the oscillator's phase slip was skipped (VHB/VTH from 5/7 to 5/9). Not comm
 A third attempt would design to a budget of about 25 devices, hold its state on capacitor nodes rather than
 feedback latches (no midpoint to settle on), and check the false-detection margin (6% at ff_hot) under mismatch.
 
+
+**The datasheet's tables, first written from the CI run.** Three faults of the writers showed on the CI run of
+commit 5c326bf, none in the product: the model's budget read the offset samples from run.log, while signoff
+leaves a post script's figures in post.log (fix: post.log first; a pytest case); a kit figure's words held "||"
+(a parallel pair) and a row's words "|Vref(1.9 V) - Vref(1.7 V)|", which opened new columns in the markdown
+tables (fix: pipes escaped); and the accuracy row's values.csv holds only its 20 samples, so the table had no
+typical figure (fix: a row over samples also takes its bench's figures at the nominal corners from the same run's
+logs, said so above the table).
