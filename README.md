@@ -84,7 +84,10 @@ nothing.
 by bash's `time` around it) against the budget of 180 after step 3 (design review R15); **wall time 1341 s** on
 8 cores (`signoff run` of the whole reference 1318 s). Of the ngspice analysis time the step-3 benches take 5.1
 CPU-minutes (model 2.8, the control logic's flow 1.6, load 0.7, logic 0.0), which leaves about 148 for the
-step-2 sign-off against its 150 (an estimate: the tools' time outside ngspice is not split per bench). The CPU table per bench (ngspice's own analysis time, or the command
+step-2 sign-off against its 150 (an estimate: the tools' time outside ngspice is not split per bench). **The figure
+is not stable:** the CI run of commit 230f969 (the same benches and product code, docs and table writers changed)
+took 190 CPU-minutes (user 188.0, system 2.7; wall 1630 s, SIGNOFF PASS again), its trim samples running the same
+number of ngspice runs at about 60% more CPU time each, so the budget stays pending (`tunref-cpu-budget`). The CPU table per bench (ngspice's own analysis time, or the command
 bench's tools', `tunref/cputime.py`, printed in the CI log):
 
 | bench | runs | CPU-min |
