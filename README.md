@@ -87,7 +87,7 @@ CPU-minutes (model 2.8, the control logic's flow 1.6, load 0.7, logic 0.0), whic
 step-2 sign-off against its 150 (an estimate: the tools' time outside ngspice is not split per bench). **The figure
 is not stable:** the CI run of commit 230f969 (the same benches and product code, docs and table writers changed)
 took 190 CPU-minutes (user 188.0, system 2.7; wall 1630 s, SIGNOFF PASS again), its trim samples running the same
-number of ngspice runs at about 60% more CPU time each, so the budget stays pending (`tunref-cpu-budget`). The CPU table per bench (ngspice's own analysis time, or the command
+number of ngspice runs at about 60% more CPU time each, and the CI run of commit 6341bf4 (the pending list changed only) took 177 (user 174.6, system 2.5; wall 1552 s, SIGNOFF PASS), so the budget stays pending (`tunref-cpu-budget`). The CPU table per bench (ngspice's own analysis time, or the command
 bench's tools', `tunref/cputime.py`, printed in the CI log):
 
 | bench | runs | CPU-min |
@@ -173,8 +173,8 @@ specification, rows of the project's own (the R10 residual, start-up with the of
 control logic's bench, slack and DRC); the model of errors with its bench against the transistors; the control
 logic in SystemVerilog with its self-checking bench and its ORFS flow; the datasheet; benches for the design
 reviews (`ladder`, `vgwin`, `bow`, `tilt`, `resnoise`, which `signoff run` does not run as no row uses them);
-four planted faults; a CPU table per bench. Open, in `signoff/pending`: the missing-clock fallback (two designs
-tried and not taken: design notes), the fight-free latches (the latch flip is numeric), the VG window's margin,
+four planted faults; a CPU table per bench. Open, in `signoff/pending`: the missing-clock fallback (three designs
+tried and not taken, the third kept on branch `missing-clock-attempt-3`: design notes), the fight-free latches (the latch flip is numeric), the VG window's margin,
 and the five cells not drawn. Until the fallback is built, CLK must run: if it stops, the chopper stops (the
 datasheet's Limits).
 

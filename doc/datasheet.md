@@ -237,7 +237,7 @@ simulated extracted (wiring capacitance) in every row.
 ## Limits of this release
 
 - **The clock must run.** The missing-clock fallback (a detector and a local oscillator, design review R3, R20)
-  is not built. If CLK stops, the chopper stops in one state and the notch does not swap, so the hold capacitor
+  is not built (three designs tried, none held VREF within its aims at every corner: design notes). If CLK stops, the chopper stops in one state and the notch does not swap, so the hold capacitor
   keeps VG and VREF where they were; but the window that was running goes on integrating the OTA's offset current,
   and the first notch swap after CLK returns shares it with the hold capacitor. With CLK held low for 10 us and
   +10 mV (3 sigma) inside the choppers, VREF moved 82.2 mV (6.57%) (a scratch run of the corners step, design

@@ -444,3 +444,43 @@ leaves a post script's figures in post.log (fix: post.log first; a pytest case);
 tables (fix: pipes escaped); and the accuracy row's values.csv holds only its 20 samples, so the table had no
 typical figure (fix: a row over samples also takes its bench's figures at the nominal corners from the same run's
 logs, said so above the table).
+
+**ngspice's device bypass cut CPU but not honestly.** With `bypass=1` added to the [spice] options, the offset
+deck of mismatch sample 11 at tt took 60.1 s of analysis against 78.7 s (a copy of the run folder of `signoff sim
+signoff/tunref.toml offset --corner tt`, run with that folder's .spiceinit; without it, ngspice's default parsing
+gives another mismatch draw, 16.3 uV instead of 41.85). But the period means of SA - SB scattered by 2 uV where
+they agreed within 0.1 uV (-39.7 to -42.0 against -41.8 to -41.9 uV), the ripple bench at tt read 0.1714 mV peak
+to peak against 0.0357 mV (numeric noise, not ripple), the line bench 0.0195 against 0.0115 mV, and the trim
+search's first operating point landed at 1.657 V instead of the live solution, so the search refused (scratch
+configuration with the option, `signoff sim ... ripple|line|trim --corner tt`). Not taken: the options stay
+`method=gear trtol=20`, and the CPU budget stays as measured.
+
+**The missing-clock fallback, third attempt (R3, R20), met both figures at tt only.** Designed to a small budget
+with its state on capacitor nodes, as the second attempt's note proposed: the divider's clock is CKI = CLK xor F
+(a TG mux) and F is written only by a timeout. Two ramps time CKI's halves, each charged through a res_high_po from
+VDD into about 1.5 pF (an lvt pfet's gate) and compared with VDD/2 from two equal resistors, so t_d = R C ln 2 plus
+the comparator's delay, ratiometric to VDD and free of the MOS thresholds: 3.04 / 3.16 / 2.93 us at tt / ss_cold /
+ff_hot, 2.78 to 3.24 us over 12 mismatch samples at tt and at ff_hot, no false detection while CLK runs (clock
+generator alone). When CLK makes no edge for t_d, the running ramp's comparator writes F and CKI toggles: a local
+oscillator of half period t_d; a returning CLK edge toggles CKI at once, with no mode flag. In the whole loop (the
+`noclk` bench as in the second attempt) dev_max_pct / settle_dev_pct read 0.93 / 0.22 at tt, 1.29 / 1.31 at
+ss_cold and 2.09 / 0.37 at ff_hot against 1 and 0.5 (`signoff sim attempts/missing-clock-3/clk3_C.toml noclk
+--corner C`, run from the scratch copies before they were kept on branch `missing-clock-attempt-3`). Causes:
+(1) at the product's trtol=20 ngspice accepts a time step in which an internally made edge completes (up to
+0.22 us at an oscillator edge in the whole loop: the next step comes out at about 0.9 of the old one), and Newton
+may then settle any bistable node in either state, so the divider's keeper latches flipped with no input change,
+even with a 5 ns step limit; the working version needed dynamic divider latches (0.2 pF each, no keeper) and a
+0.4 us gap between the divider's two clock phases, which put numeric jitter on the PH edges (ripple at tt 0.178 mV
+peak to peak and a residual of 9.9 uV, against the product's 0.036 mV and 2.6 uV; with a 10 ns gap 0.047 mV, but
++79% CPU in start-up). The ss_cold failure was one oscillator half of 0.61 us, numeric: with trtol=7 in a copy of
+the deck the same run read 0.54 / 0.19. (2) The hand-back is not bounded: the first returning CLK edge is taken
+at whatever phase it comes and may cut a half anywhere from about 0.4 us to t_d (1.43 to 2.84 us in these runs),
+up to about 2.6 us of window imbalance, about 2% of VREF with 10 mV inside the choppers; the ff_hot failure is
+this, and is real. An absorbing window (a CLK edge near an oscillator edge rewrites F instead of toggling CKI) did
+not work, as the held ramp's comparator is only half on. The fallback took 46 devices (38 MOS) and the divider's
+change 24 keepers out and 6 capacitors in, against the 25 to 40 aimed at; start-up at tt settled at 50.48 us (the
+product 50.11 us) with 11% fewer time points. Not taken into the product: three recorded attempts have not met
+the two figures at every corner, so `tunref-missing-clock` stays pending with these best figures until the rest
+of the specification is built. What a fourth design needs: a hand-back that waits for a CLK edge within about
+1 us of the oscillator's own (phase slip guarantees one), built without an internally timed latch, and benches
+that resolve internal edges (trtol 7 in the fallback's own bench; what that costs was not measured).
