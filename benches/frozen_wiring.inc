@@ -9,7 +9,7 @@ xcore  VREF SA TTOP TBOT VSS                         tunref_core
 xtrim  TTOP TBOT SB T0 T1 T2 T3 T4 T5 VDD VSS        tunref_trim
 xchop  SA SB CIP CIN PH1 PH1B PH2 PH2B VDD VSS       tunref_chop
 xota   CIP CIN OTO PH1 PH1B PH2 PH2B IBN VDD VSS     tunref_ota
-xnotch OTO VGN NA NAB NB NBB VDD VSS                 tunref_notch
+xnotch OTO VGN NA NAB NB NBB HOLD HOLDB VDD VSS      tunref_notch
 xout   VGF VREF IBP VDD VSS                          tunref_out
 xbias  VREF VGN IBN IBP NT VDD VSS                   tunref_bias
 bph1  PH1  VSS v=v(VDD,VSS)*{chop}
@@ -20,4 +20,7 @@ bna   NA   VSS v=v(VDD,VSS)
 bnb   NB   VSS v=v(VDD,VSS)
 vnab  NAB  VSS dc 0
 vnbb  NBB  VSS dc 0
+* the missing-clock hold off (HOLD low), as while CLK runs
+vhold  HOLD  VSS dc 0
+bholdb HOLDB VSS v=v(VDD,VSS)
 .ends tunref_frozen

@@ -11,8 +11,8 @@ vstep  SA SAX pulse(0 {vstep} {tstep} 1n 1n 1 2)
 xchop  SAX SB CIPX CIN PH1 PH1B PH2 PH2B VDD VSS     tunref_chop
 vosi   CIP CIPX dc {vos}
 xota   CIP CIN OTO PH1 PH1B PH2 PH2B IBN VDD VSS     tunref_ota
-xnotch OTO VG NA NAB NB NBB VDD VSS                  tunref_notch
+xnotch OTO VG NA NAB NB NBB HOLD HOLDB VDD VSS       tunref_notch
 xout   VG VREF IBP VDD VSS                           tunref_out
-xclk   CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS tunref_clkgen
+xclk   CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS tunref_clkgen
 xbias  VREF VG IBN IBP NT VDD VSS                    tunref_bias
 .ends tunref_probe

@@ -13,7 +13,17 @@
 * Benches: CLK with 0.2 ns edges and Gear integration. With 2 ns edges, in some mismatch samples the first
 * time step inside a CLK edge (~0.7 ns) let ngspice settle a latch in its other state (nodes behind off gates
 * jumped in that one step), and C missed a toggle (design notes, "A latch flipped numerically").
-.subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS
+* Missing clock (design review R3, R20): a detector times CLK's halves and, when CLK has made no edge for t_d,
+* raises HOLD, which opens every notch switch (NA = NB = 0) and, in the notch, clamps the OTA's output near VG;
+* Ch holds VG and VREF, the window that was running keeps its charge, and the divider keeps its state, so when CLK
+* returns the same window goes on where it stopped. The loop never runs unchopped. HOLD is a level, no latch: it
+* falls within ~30 ns of CLK's first edge back. t_d, from CLK's last edge to HOLD (the `noclk` bench's hold_us,
+* benches/noclk.sp, `signoff sim signoff/tunref.toml noclk --corner C`): 3.07 / 3.33 / 2.87 us at tt / ss_cold /
+* ff_hot, against CLK's half period of 2.5 us; that bench holds VREF within its rows at every corner (design
+* notes, "The missing-clock hold"). While CLK runs the detector makes no switching event: each ramp is set back
+* to VDD at CLK's edge before it reaches VTH. This is the review's second choice: the local oscillator (the
+* first) was tried three times and not taken (signoff/pending).
+.subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS
 * clock buffer and two-phase non-overlapping clock: f1 high while CLK low, f2 high while CLK high,
 * with a ~5 ns gap between them (slow f1d/f2d) (skew-proof master-slave flip-flops)
 xmp1 ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.3: limits crowbar while the bench's input edge is slow
@@ -171,21 +181,57 @@ xmn72 db1_c b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmn73 VSS db1_c VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 MOS cap ~100 fF: sets the ~20 ns dead time with the L=4 pull-up
 xmp68 bd1 db1_c VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 limits crowbar on the slow cap edge
 xmn74 bd1 db1_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 limits crowbar on the slow cap edge
-* notch outputs with the T override: NAB = NOR(a1, T), NA = not NAB; likewise NB
+* notch outputs with the T override and the hold: nab0 = NOR(a1, T), NA = NOR(nab0, HOLD); likewise NB
 xmp69 gna_x a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmp70 nab0 tq gna_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn75 nab0 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn76 nab0 tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
-xmp71 NA nab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: drives the notch switch gates
-xmn77 NA nab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: drives the notch switch gates
+xmp71 NA nab0 na_x VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2 with HOLD, W 2.52 in series: drives the notch switch gates as the inverter did (W 1.26)
+xmp71m na_x HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2: HOLD high opens every notch switch (NA = 0)
+xmn77 NA nab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2 pull-down, as the inverter's
+xmn77m NA HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2: HOLD pulls NA low
 xmp72 NAB NA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: complement of NA, one stage later
 xmn78 NAB NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: complement of NA, one stage later
 xmp73 gnb_x b1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmp74 nbb0 tq gnb_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn79 nbb0 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn80 nbb0 tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
-xmp75 NB nbb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: drives the notch switch gates
-xmn81 NB nbb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: drives the notch switch gates
+xmp75 NB nbb0 nb_x VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2 with HOLD, as NA's
+xmp75m nb_x HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2: HOLD high opens every notch switch (NB = 0)
+xmn81 NB nbb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2 pull-down
+xmn81m NB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2: HOLD pulls NB low
 xmp76 NBB NB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: complement of NB, one stage later
 xmn82 NBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: complement of NB, one stage later
+* ---- missing-clock hold (design review R20, second choice): when CLK has made no edge for t_d (~3 us, CLK's
+* half period is 2.5 us), HOLD opens every notch switch (NA = NB = 0): Ch holds VG, the window that was running
+* keeps its charge on its Cs, and the divider keeps its state, so when CLK returns the same window goes on where
+* it stopped and the loop is never closed unchopped. No latch: HOLD is a level, true while a ramp is below VTH.
+* Ramp A (time since CLK fell) is held at VDD while CLK is high, ramp B (time since CLK rose) while CLK is low;
+* each discharges through R_r into ~1.6 pF (an lvt nfet's gate, inverted over the whole VDD..VDD/2 swing) and is
+* compared with VTH = VDD/2 from two equal resistors: t_d = R_r C ln 2 plus the comparator's delay, ratiometric
+* to VDD and free of the MOS thresholds. NT high pulls VTH to 0: no timeout during start-up.
+
+xr_d1 VDD m_vth VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider top, ~2.9 MOhm: equal to xr_d2, so VTH = VDD/2 by ratio only
+xr_d2 m_vth VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider bottom, equal to xr_d1
+xmn_nt m_vth NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NT high: VTH pulled to 0 (beats 2.9 MOhm), no ramp can time out during start-up
+xmp_ra m_ra ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp A: held at VDD while CLK is high (ckb low), discharges from CLK's fall; min: ~30 ns to recharge 1.6 pF
+xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
+xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), a few % over the corners where MIM moves +-12%
+xmp_rb m_rb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp B: held at VDD while CLK is low (ck low), discharges from CLK's rise; min: ~30 ns to recharge 1.6 pF
+xr_rb m_rb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
+xc_rb VSS m_rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), a few % over the corners where MIM moves +-12%
+* comparator: lvt pfet pair (both ramps on one side, in parallel: the held ramp sits at VDD, off), nfet mirror;
+* m_o high (~the tail node) while both ramps are above VTH, low once one is below; tail ~0.4 uA from a diode on a resistor
+xmp_bd m_pb m_pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail bias diode, L=2 as the tail
+xr_bd m_pb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3500 $ ~3.4 MOhm: ~0.4 uA (its spread moves only the comparator's speed)
+xmp_t m_ts m_pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail ~0.4 uA: the output slews ~1 V in ~20 ns
+xmp_ia m_d m_ra m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp A input, W/L 1/1: ~5 mV offset, ~25 ns of t_d
+xmp_ib m_d m_rb m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp B input, as ramp A's
+xmp_iv m_o m_vth m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VTH input, as the ramps'
+xmn_md m_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode, L=2 for matching
+xmn_mo m_o m_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror output: pulls m_o low once a ramp is below VTH
+xmp_o1 HOLD m_o VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: m_o's ~1.3 V high still reads high
+xmn_o1 HOLD m_o VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: HOLD = not m_o, high while CLK is missing
+xmp_o2 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: HOLDB, for the notch's clamp switch
+xmn_o2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
 .ends tunref_clkgen

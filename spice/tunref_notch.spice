@@ -3,6 +3,9 @@
 *   NA high: Cs1 joined to IN (integrates the OTA current over one whole chopping period, 10 us),
 *            Cs2 joined to OUT (shares its charge with the hold capacitor Ch);
 *   NB high: the reverse.  NA and NB both high (NT, start-up): all four switches closed, continuous loop.
+*   HOLD high (CLK missing, the clock generator's hold): NA = NB = 0, every switch open; Ch holds VG, and IN is
+*   clamped to VCL near VG so that the OTA's output does not run to a rail (its charge and its recovery would
+*   land on the window's Cs when CLK returns).
 * Each Cs integrates exactly one chopping period, so the chopped offset current (a 100 kHz square wave) adds
 * nothing to its charge: the notch nulls the ripple at f_chop and its harmonics. Ch gives the loop a single
 * state (R1). Sampled roots (tunref/zloop.py, loop bench): with G T the OTA's charge per period, both roots of
@@ -16,7 +19,7 @@
 * Ch holds VG through every swap and its ~20 ns dead time (R11): ~1 fC of switch charge moves VG by ~60 uV,
 * the same at every swap. MIM bottom plates (c1) to VSS; one instance each for simulation speed (mismatch irrelevant here).
 * MIM total 2 x 1500 + 7500 = 10,500 um^2 (budget 30,000).
-.subckt tunref_notch IN OUT NA NAB NB NBB VDD VSS
+.subckt tunref_notch IN OUT NA NAB NB NBB HOLD HOLDB VDD VSS
 *--- capacitors ------------------------------------------------------------------------------------------------
 xcs1 C1  VSS sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73 $ Cs1 3 pF: with Ch sets f_u ~11 kHz (gain ~0.8 a period at tt)
 xcs2 C2  VSS sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73 $ Cs2 3 pF, equal to Cs1
@@ -36,4 +39,13 @@ xp2a IN  NBB C2  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0
 * Cs1 to OUT when NB
 xn1b OUT NB  C1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
 xp1b OUT NBB C1  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ min size: least charge
+* hold clamp (missing clock, design review R20): while HOLD is high every switch above is open, and the OTA's
+* output would run to a rail and dump its node's charge, and its recovery, into the window's Cs when CLK returns.
+* So HOLD ties IN to VCL, a divider switched on only during the hold (~0.72 V at 1.8 V, near VG; ~1.4 uA and ~0.4 MOhm
+* only while HOLD is high).
+xpcl vcl_t HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: divider on only while HOLD is high (HOLDB low)
+xrcl1 vcl_t VCL VSS sky130_fd_pr__res_high_po w=0.35 l=800 $ divider top ~0.8 MOhm
+xrcl2 VCL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=530 $ divider bottom ~0.53 MOhm: VCL ~0.72 V at 1.8 V, near VG and the held Cs (0.69 to 0.72 V at tt)
+xncl IN  HOLD  VCL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamp switch, as the notch's: min lvt TG
+xpcl2 IN HOLDB VCL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamp switch, pfet half
 .ends tunref_notch

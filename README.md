@@ -15,6 +15,7 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 ```
  CLK 200 kHz -> [clkgen] -> PH1 PH1B PH2 PH2B (100 kHz chop)   NA NAB NB NBB (notch swap on CLK falling edges)
                    ^ NT (all notch switches closed during start-up; the chopper keeps running)
+                   HOLD, HOLDB -> notch (CLK missing for ~3 us: every notch switch open, OTO clamped; loop held)
  VDD -> [bias + start-up] -> IBN, IBP, NT; kicks VG while VREF is low
                                 SA -> [chop] -> [OTA, output and mirror choppers] -> OTO -> [notch: Cs1, Cs2 -> Ch] -> VG
                                 SB ------^                                                                            |
@@ -29,9 +30,9 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 | trim | `spice/tunref_trim.spice` | TTOP TBOT SB T0..T5 VDD VSS |
 | input chopper (drawn: `layout/tunref_chop.tcl`) | `spice/tunref_chop.spice` | IP IN OP ON PH1 PH1B PH2 PH2B VDD VSS |
 | OTA (drawn: `layout/tunref_ota.tcl`) | `spice/tunref_ota.spice` | INP INN OUT PH1 PH1B PH2 PH2B IBN VDD VSS |
-| notch | `spice/tunref_notch.spice` | IN OUT NA NAB NB NBB VDD VSS |
+| notch | `spice/tunref_notch.spice` | IN OUT NA NAB NB NBB HOLD HOLDB VDD VSS |
 | output follower | `spice/tunref_out.spice` | VG VREF IBP VDD VSS |
-| clock generator | `spice/tunref_clkgen.spice` | CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB VDD VSS |
+| clock generator | `spice/tunref_clkgen.spice` | CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS |
 | bias and start-up | `spice/tunref_bias.spice` | VREF VG IBN IBP NT VDD VSS |
 | top level (wiring) | `spice/tunref.spice` | VDD VSS CLK T0..T5 VREF |
 | control logic (digital, sky130_fd_sc_hd) | `rtl/tunref_ctrl.sv`, flow in `flow/` | clk rst_n nt losc ph1 sck csn sdi t[5:0] ready |
@@ -46,7 +47,7 @@ ended `SIGNOFF PASS`: DRC (the kit's KLayout deck and Magic's rules) and LVS cle
 corners. The core, the OTA and the input chopper are simulated drawn and extracted (wiring capacitance); the trim
 cell, notch, follower, clock generator and bias cell as schematics. The stretch rows `noise` (an estimate) and
 `drift` gate nothing and are missed. The parts still not built are in `signoff/pending` (keys without a colon,
-so nothing there fails a row): the missing-clock fallback above all (see Status). The datasheet,
+so nothing there fails a row). That run predates the missing-clock hold and its `noclk` rows (see Status). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), has the same table with the model's error budget and the curves.
 
 <!-- electrical-table: begin -->
@@ -145,10 +146,10 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 |---|---|
 | `spice/` | the eight leaf cells and the top level, hand-written SPICE, the reason for each size beside the device |
 | `layout/` | Magic Tcl scripts that draw the core, the OTA and the input chopper from the kit's generators; `png.py`, their pictures (KLayout) |
-| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `startup_vos`, `load`, `loop`, `step`, `noise`; for the reviews `ladder`, `vgwin`, `bow`, `tilt`, `resnoise`; `core_ideal`, `ota_ac`, `chop_inj` for the drawn cells alone) |
+| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `startup_vos`, `noclk`, `load`, `loop`, `step`, `noise`; for the reviews `ladder`, `vgwin`, `bow`, `tilt`, `resnoise`; `core_ideal`, `ota_ac`, `chop_inj` for the drawn cells alone) |
 | `tunref/trim.py` | the trim search and the `trim` command bench (warm-started readings, review R15) |
 | `tunref/model.py`, `tunref/modelbench.py` | the model of errors (VREF(T) of the core from its equations, an error budget per source) and the `model` command bench that takes its parameters from block runs and compares it with the transistors (review R23) |
-| `tunref/benchpost.py`, `tunref/loadpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
+| `tunref/benchpost.py`, `tunref/loadpost.py`, `tunref/noclkpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
 | `rtl/tunref_ctrl.sv`, `rtl/tunref_ctrl_tb.sv` | the control logic (trim word through a serial port, loaded on notch edges; ready flag) and its self-checking Icarus bench |
 | `flow/` | the control logic's ORFS flow on sky130hd (config.mk, constraint.sdc) |
 | `tunref/logicbench.py`, `tunref/flowbench.py` | the `logic` and `flow` command benches: lint and bench, and the flow's slack and DRC figures |
@@ -173,10 +174,13 @@ specification, rows of the project's own (the R10 residual, start-up with the of
 control logic's bench, slack and DRC); the model of errors with its bench against the transistors; the control
 logic in SystemVerilog with its self-checking bench and its ORFS flow; the datasheet; benches for the design
 reviews (`ladder`, `vgwin`, `bow`, `tilt`, `resnoise`, which `signoff run` does not run as no row uses them);
-four planted faults; a CPU table per bench. Open, in `signoff/pending`: the missing-clock fallback (three designs
-tried and not taken, the third kept on branch `missing-clock-attempt-3`: design notes), the fight-free latches (the latch flip is numeric), the VG window's margin,
-and the five cells not drawn. Until the fallback is built, CLK must run: if it stops, the chopper stops (the
-datasheet's Limits).
+five planted faults; a CPU table per bench; the missing-clock hold (design review R20's second choice: when CLK has
+made no edge for ~3 us every notch switch opens and the loop is held until CLK returns; the `noclk` bench and its
+rows `noclk_dev` and `noclk_settle` at every corner, met in scratch runs of the committed netlists at 0.71% and
+0.42% at worst against 1% and 0.5%, design notes "The missing-clock hold"). Open, in `signoff/pending`: the
+missing-clock oscillator, R20's first choice (three designs tried and not taken, the third kept on branch
+`missing-clock-attempt-3`), HOLD brought out to a pin, the fight-free latches (the latch flip is numeric), the VG
+window's margin, the CPU budget, and the five cells not drawn.
 
-The benches simulate with Gear integration, a truncation-error tolerance of 20 and 0.2 ns clock edges, without
-time-step guards (`doc/design-notes.md`, "What flipped the latch").
+The benches simulate with Gear integration, a truncation-error tolerance of 20 (7 in the `noclk` bench, whose hold
+starts and ends on the detector's internal edges) and 0.2 ns clock edges, without time-step guards (`doc/design-notes.md`, "What flipped the latch").

@@ -30,7 +30,7 @@ clock generator and the bias cell):
 | clk | input | CLK, the same 200 kHz clock as TUNREF's |
 | rst_n | input | asynchronous reset, active low: T = 32, READY low, any word not yet loaded dropped |
 | nt | input | NT from the bias cell (high during start-up) |
-| losc | input | the missing-clock detector's flag; the detector is not built in this release (see Limits): tie low |
+| losc | input | the missing-clock hold's flag; the flag is not brought out of the reference in this release (see Limits): tie low |
 | ph1 | input | PH1 from the clock generator (the chop state) |
 | sck, csn, sdi | input | serial port: SPI mode 0, write only |
 | t[5:0] | output | to T5..T0 of TUNREF |
@@ -236,15 +236,15 @@ simulated extracted (wiring capacitance) in every row.
 
 ## Limits of this release
 
-- **The clock must run.** The missing-clock fallback (a detector and a local oscillator, design review R3, R20)
-  is not built (three designs tried, none held VREF within its aims at every corner: design notes). If CLK stops, the chopper stops in one state and the notch does not swap, so the hold capacitor
-  keeps VG and VREF where they were; but the window that was running goes on integrating the OTA's offset current,
-  and the first notch swap after CLK returns shares it with the hold capacitor. With CLK held low for 10 us and
-  +10 mV (3 sigma) inside the choppers, VREF moved 82.2 mV (6.57%) (a scratch run of the corners step, design
-  notes, "The missing-clock fallback"); after a longer pause the integrating capacitor sits at a rail and, by
-  analysis (not simulated), VREF steps by up to about Cs / (Cs + Ch) = 1/6 of that swing times the follower's gain
-  before the loop settles again. `tunref_ctrl` already takes the detector's flag (LOSC) so that its interface
-  will not change.
+- **A missing clock holds the reference.** If CLK makes no edge for about 3 us (2.87 to 3.33 us over the
+  corners, against its 2.5 us half period), the clock generator's hold opens every notch switch: the hold
+  capacitor keeps VG and VREF, and the window that was running keeps its charge until CLK returns, then goes on
+  where it stopped. With CLK stopped for 200 us after start-up and +-10 mV (3 sigma) inside the choppers, VREF
+  stayed within 0.71% of its value before the stop and within 0.42% of its final value from 100 us after each
+  switch-over (the `noclk` bench; rows noclk_dev and noclk_settle, at most 1% and 0.5%; figures from scratch runs
+  of the committed netlists, design notes "The missing-clock hold"). While CLK is missing the chopper does not
+  turn and the loop does not correct VREF: a long pause leaves VREF to the hold capacitor's leakage (not
+  simulated beyond 200 us). The hold's flag is not on a pin in this release, so tie `losc` low.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
   follower, the clock generator and the bias cell are simulated as schematics (the table says "part schematic").
 - **The control logic** is synthesised, placed and routed by ORFS (router DRC only); it is not simulated at gate

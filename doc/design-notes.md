@@ -484,3 +484,30 @@ the two figures at every corner, so `tunref-missing-clock` stays pending with th
 of the specification is built. What a fourth design needs: a hand-back that waits for a CLK edge within about
 1 us of the oscillator's own (phase slip guarantees one), built without an internally timed latch, and benches
 that resolve internal edges (trtol 7 in the fallback's own bench; what that costs was not measured).
+
+**The missing-clock hold (R3, R20's second choice), taken into the product.** After three oscillators, the
+review's second choice: when CLK has made no edge for t_d, HOLD opens every notch switch, so Ch holds VG and VREF,
+the window that was running keeps its charge on its Cs, the chopper and the divider keep their state, and when CLK
+returns the same window goes on where it stopped; the loop never runs unchopped. The detector is two RC ramps
+(each held at VDD through one CLK half, discharged through a res_high_po into an lvt nfet's gate through the
+other) against VDD/2 from two equal resistors, so t_d = R C ln 2 plus the comparator's delay, ratiometric and free
+of the MOS thresholds, and one lvt comparator with both ramps on one side (the held ramp sits at VDD, off); HOLD
+is a level, no latch, and NT pulls the threshold to 0 through start-up; 25 devices in the clock generator, 5 in
+the notch. Three faults on the way, each in the `noclk` bench (scratch copies, `signoff sim ... noclk --corner
+C`): (1) the ramp capacitor's gate and drain were swapped in the first netlist, so HOLD fired 0.1 to 0.5 us after
+every CLK edge (clock generator alone); (2) with every switch open the OTA's output ran to a rail, and when CLK
+returned its node's charge and its recovery landed on the window's Cs: VREF held within 0.06 mV through the stop
+but jumped 20 to 70 mV after the return (dev_max 2.1 / 1.3 / 5.8% at tt / ss_cold / ff_hot); fix: the notch
+clamps its input during the hold to VCL, a divider near VG switched on only then (first 0.81 V: the returning
+node still moved the window's Cs by 8 mV at tt; then 0.72 V); (3) at the product's trtol 20 the hold's start and
+end, internal edges of the detector with no CLK breakpoint near them, fell inside long time steps, and VREF
+jumped 4 to 23 mV at the hold's start in the two-copy deck while a one-copy deck of the same circuit showed no
+jump (numeric): the noclk deck runs at trtol 7, ngspice's default (the product's other benches keep 20; this
+costs the bench about 12 CPU-minutes a corner, 730 s of analysis at tt). Then dev_max_pct / settle_dev_pct read
+0.335 / 0.0033 at tt, 0.430 / 0.415 at ss_cold and 0.710 / 0.0034 at ff_hot (rows 1 and 0.5), with the hold
+from 3.07 / 3.33 / 2.87 us after CLK's last edge (scratch configurations with this clock generator and notch,
+the committed netlists but for two node names and the comments). With the threshold tied to 0 (the fault
+`missing_clock_hold_off`) the hold came only as a ramp ran out, 9.8 us after CLK's last edge, and VREF moved
+4.77% (tt, scratch run of the patched netlist). What the hold does not do: the chopper stops while CLK is missing (the oscillator
+of the first choice stays pending), and HOLD is not brought out to a pin, so the control logic's LOSC input is
+tied low in this release.

@@ -13,7 +13,7 @@ a clock (`ladder`, `bow`, `vgwin`) do not depend on them.
 |---|---|---|---|
 | R1 | Hold capacitor Ch (17.5 pF) at VG; each Cs (4 pF) integrates one period, then joins Ch: one loop state | `tunref/zloop.py` (both roots of the sampled loop, called by the `loop` bench's post script); `step` bench prints the alternating part of successive period averages | `loop`: slow and fast roots 0.50 / -0.37 at tt, 0.62 / -0.30 at ss_cold, 0.45 / -0.41 at ff_hot (state 1), all inside the unit circle; `step`: alternating part of successive period averages 0.060 mV at tt, 0.034 at ss_cold, 0.084 at ff_hot after a 1 mV step (VREF change 12.0 mV) |
 | R2 | NT closes all notch switches while the start-up acts and until a notch edge after it falls | `startup` bench, all nodes from 0 (uic), no .ic on VG or the capacitors | `startup` (product and +-10 mV offset copies, the latest of the three): 50.4 us at tt, 54.9 us at ss_cold, 40.3 us at ff_hot, against 200 us |
-| R3 | Missing-clock detector in the clock generator | three designs tried (R20), none met both of its figures at every corner; not in the product (pending row `tunref-missing-clock`) | open |
+| R3 | Missing-clock detector in the clock generator | built as R20's second choice, the hold: a detector of CLK's halves opens every notch switch when CLK has made no edge for ~3 us (`tunref_clkgen`, `tunref_notch`) | closed by R20's rows: `noclk_dev` and `noclk_settle` at every corner |
 | R4 | Start-up budgeted at ss_cold; the continuous NT loop during start-up | `startup` at ss_cold and ff_hot | 54.9 us at ss_cold and 40.3 us at ff_hot against 200 us (margin 145 us at the worst corner); the corners step repeats it with mismatch |
 | R5 | Replica of the tree's on-path resistance in series with SA | `offset` at codes 0, 32, 63 at ss_cold (`--at code=0,32,63`) | 12 to 19 uV (table below) |
 | R6 | pfet_01v8_lvt follower; VG window at each corner | `vgwin` bench: VG against the OTA's output range (output resistance at least 0.5 Gohm) | VG inside at all three corners; 26 mV margin at ff_hot (table below) |
@@ -76,12 +76,12 @@ One line for each finding of the review of the first cut, with the test or run t
 | R17 | The pnp units set the tilt (the kit ties each unit's XTI to its Is mismatch): Q1 4 units and Q2 36 instead of 1 and 8; trim target 1.250 V + 2.68 mV | `tilt` bench (core and trim cell, ideal amplifier, 20 samples) with one class of mismatch off at a time (scratch); table below | rms tilt at -40 / 125 C 0.73 / 1.37 mV before, 0.42 / 0.80 mV after; the accuracy row over 20 samples in CI |
 | R18 | A `load` bench (step 3): the largest DC load from VREF to ground with VREF within 0.1% of its unloaded value, from two operating points of the frozen loop in both chopper states; a row of the project's own (`load`, at least 3 uA, every corner) holds the range the datasheet states | `load` at every corner (CI); one chopped transient at tt with 5.0, 5.7 and 6.0 uA loads (scratch, benches/load.sp's comments) | row met at every corner: 5.867 / 3.536 / 9.749 uA at tt / ss_cold / ff_hot (CI run of commit 5c326bf); at the limit the follower is off (a scratch copy of the deck with an ammeter); the chopped transient held 5.7 uA within 0.22 mV and lost 14.1 mV at 6.0 uA, so the DC limit holds within 3%; stated in the datasheet beside a converter's draw. Closed |
 | R19 | A project row `residual_3sigma` on `ripple.residual_3sigma_uv` (<= 60 uV, every corner); goal, 'tool:' row and script retired; the held-chopper fault aimed at it; the ripple bench's alive window widened by the shift a failed chopper gives its deliberate 10 mV (12.3%) | the row in CI; the fault in a faults-only run and in CI | row met at every corner (CI); fault caught (faults-only run, below) |
-| R20 | Three designs built and tried, none taken: a detector that learns CLK's half periods with an oscillator on them (failed in the whole loop); ramps on gate capacitance against a resistor threshold with an AOI clock switch (met both aims at tt, failed at ss_cold and ff_hot, +40 to 66% CPU in every transient); CKI = CLK xor F with RC-timed ramps, dynamic divider latches and no mode flag (met both at tt; ss_cold failed on a numeric oscillator half, ff_hot on an unbounded hand-back; kept on branch `missing-clock-attempt-3`) (design notes, "The missing-clock fallback", "second attempt", "third attempt") | a `noclk` bench (CLK held 200 us after start-up, +-10 mV inside the choppers) on each tried design, scratch | open: pending `tunref-missing-clock`; best, the third attempt: 0.93% / 0.22% at tt, 1.29% / 1.31% at ss_cold, 2.09% / 0.37% at ff_hot against 1% / 0.5%; if CLK stops, the chopper stops |
+| R20 | First choice, an oscillator: three designs built and tried, none taken (design notes, "The missing-clock fallback", "second attempt", "third attempt"; the third kept on branch `missing-clock-attempt-3`: 0.93% / 0.22% at tt, 1.29% / 1.31% at ss_cold, 2.09% / 0.37% at ff_hot). Second choice, taken: the hold (HOLD opens every notch switch, the notch clamps the OTA's output near VG, the window and the divider keep their state until CLK returns) (design notes, "The missing-clock hold") | the `noclk` bench (CLK stopped 200 us after start-up, low in the +10 mV copy and high in the -10 mV copy, every corner) and its rows `noclk_dev` (1%) and `noclk_settle` (0.5%); the fault `missing_clock_hold_off` (threshold at 0: the hold 9.8 us late, VREF 4.77% off at tt, scratch run) | met in scratch runs of the committed netlists (but for node names and comments): 0.335 / 0.0033% at tt, 0.430 / 0.415% at ss_cold, 0.710 / 0.0034% at ff_hot (figures of the CI run in the README); the chopper stops while CLK is missing (oscillator pending), and HOLD is not on a pin (pending `tunref-hold-flag`) |
 | R21 | `input_chopper_held` now patches the wiring (`spice/tunref.spice` and the bench wiring that mirrors it), where the simulated netlist changes | a faults-only `signoff run ... --only faults` before CI (below) | all three faults caught |
 | R22 | The trim bench lists the core, the OTA and the chopper in `cell`; `tunref/trim.py` refuses a netlist that lacks one, and its log names the netlist and its extracted capacitors | pytest `test_main_refuses_netlist_without_drawn_block`; the trim logs of CI | pytest green; CI trim logs name build/.../cells.spice with the extracted wiring |
 | R23 | The `model` bench runs the product's trim search on the transistors at tt and compares the model's VREF(T) with the transistors' at the transistors' kept code, at seven temperatures; it prints the model's own search's code and whether it is the same (`code_model`, `model_same_code`) apart from the row's figure | `model` at tt (CI) | max_err_mv 0.120 at tt (row at most 1 mV), transistors and model both keep code 32 (`model_same_code = 1`), largest difference at -40 C, from the loop's offset changing with temperature (CI run of commit 5c326bf; the datasheet's table of seven temperatures). Closed |
 
-R3 stays open (the fallback above, three attempts). R13's wall time is within CI's limit (1341 to 1630 s on 8 cores in the CI runs of commits 5c326bf, 230f969 and 6341bf4); its CPU budget is R15's, open.
+R3 is closed by R20's hold; the oscillator stays pending. R13's wall time is within CI's limit (1341 to 1630 s on 8 cores in the CI runs of commits 5c326bf, 230f969 and 6341bf4); its CPU budget is R15's, open.
 
 ### R17: one class of mismatch off at a time
 
