@@ -39,6 +39,8 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 
 ## Results
 
+**The CI run of commit db6e87d** (the missing-clock hold; `.ci/run` on a clean clone, 8 cores, empty HOME) read every row met, `spec 18 of 18 items passed after 1838 s`, the `noclk` rows at dev_max_pct 0.335 / 0.430 / 0.710% and settle_dev_pct 0.0033 / 0.415 / 0.0034% at tt / ss_cold / ff_hot (rows 1% and 0.5%), and the new fault `missing_clock_hold_off` caught (2.69 to 4.77%); but it ended `SIGNOFF FAIL` on the faults check: the patch of `notch_switches_closed` no longer applied to the notch, whose ports and clamp had changed (`faults 4 of 5 items passed`). The patch is regenerated in the next commit, which applies cleanly and whose fault was checked alone (the patched copy's ripple bench: 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot against 0.5 mV, caught); a whole clean-clone CI of that commit was not run in this session. `make test` took 232 CPU-minutes (user 229.7, system 2.9) and 3286 s of wall time: the `noclk` bench 33.3 and its fault 23.3 CPU-minutes of ngspice analysis, the trim 68.3 on a busier host. The tables below are still those of the CI run of commit 5c326bf.
+
 From the CI run of commit 5c326bf (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
 HOME): **`signoff run signoff/tunref.toml` ended `SIGNOFF PASS`**, every row of the specification and of the
 project's own met (spec 16 of 16 items passed after 1160 s; faults 4 of 4 caught after 158 s; lock passed), and

@@ -511,3 +511,11 @@ the committed netlists but for two node names and the comments). With the thresh
 4.77% (tt, scratch run of the patched netlist). What the hold does not do: the chopper stops while CLK is missing (the oscillator
 of the first choice stays pending), and HOLD is not brought out to a pin, so the control logic's LOSC input is
 tied low in this release.
+
+**A fault's patch went stale with the notch.** The CI run of commit db6e87d met every row but ended `SIGNOFF FAIL`:
+the planted fault `notch_switches_closed` no longer applied (both hunks failed), since its context held the
+notch's old port list. Cause: the hold changed `tunref_notch`'s ports and added the clamp, and the patch was not
+regenerated with it. Fix: the patch made again from the current notch (the same four switches' gates tied on);
+it applies, and the patched copy's ripple bench read 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot
+against 0.5 mV (`signoff sim signoff/tunref.toml ripple --corner C` in a patched copy). Every fault's patch is
+now dry-run against the tree before a CI run.
