@@ -17,11 +17,12 @@
 * raises HOLD, which opens every notch switch (NA = NB = 0) and, in the notch, clamps the OTA's output near VG;
 * Ch holds VG and VREF, the window that was running keeps its charge, and the divider keeps its state, so when CLK
 * returns the same window goes on where it stopped. The loop never runs unchopped. HOLD is a level, no latch: it
-* falls within ~30 ns of CLK's first edge back. t_d, from CLK's last edge to HOLD (the `noclk` bench's hold_us,
+* falls 22 to 43 ns after CLK's first edge back (the noclk bench's back_us, CI run of commit db6e87d). t_d, from CLK's last edge to HOLD (the `noclk` bench's hold_us,
 * benches/noclk.sp, `signoff sim signoff/tunref.toml noclk --corner C`): 3.07 / 3.33 / 2.87 us at tt / ss_cold /
-* ff_hot, against CLK's half period of 2.5 us; that bench holds VREF within its rows at every corner (design
+* ff_hot (the same in the CI run of commit db6e87d), against CLK's half period of 2.5 us; that bench holds VREF within its rows at every corner (design
 * notes, "The missing-clock hold"). While CLK runs the detector makes no switching event: each ramp is set back
-* to VDD at CLK's edge before it reaches VTH. This is the review's second choice: the local oscillator (the
+* to VDD at CLK's edge before it reaches VTH. It draws about 1.8 uA (the idd row at tt: 27.76 uA in the CI run
+* of commit db6e87d against 25.92 uA without it, CI run of commit 5c326bf); the 0.12 uA above is the rest. This is the review's second choice: the local oscillator (the
 * first) was tried three times and not taken (signoff/pending).
 .subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS
 * clock buffer and two-phase non-overlapping clock: f1 high while CLK low, f2 high while CLK high,
@@ -216,16 +217,16 @@ xr_d2 m_vth VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider bottom, eq
 xmn_nt m_vth NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NT high: VTH pulled to 0 (beats 2.9 MOhm), no ramp can time out during start-up
 xmp_ra m_ra ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp A: held at VDD while CLK is high (ckb low), discharges from CLK's fall; min: ~30 ns to recharge 1.6 pF
 xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
-xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), a few % over the corners where MIM moves +-12%
+xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
 xmp_rb m_rb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp B: held at VDD while CLK is low (ck low), discharges from CLK's rise; min: ~30 ns to recharge 1.6 pF
 xr_rb m_rb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
-xc_rb VSS m_rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), a few % over the corners where MIM moves +-12%
+xc_rb VSS m_rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
 * comparator: lvt pfet pair (both ramps on one side, in parallel: the held ramp sits at VDD, off), nfet mirror;
 * m_o high (~the tail node) while both ramps are above VTH, low once one is below; tail ~0.4 uA from a diode on a resistor
 xmp_bd m_pb m_pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail bias diode, L=2 as the tail
 xr_bd m_pb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3500 $ ~3.4 MOhm: ~0.4 uA (its spread moves only the comparator's speed)
 xmp_t m_ts m_pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail ~0.4 uA: the output slews ~1 V in ~20 ns
-xmp_ia m_d m_ra m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp A input, W/L 1/1: ~5 mV offset, ~25 ns of t_d
+xmp_ia m_d m_ra m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp A input, W/L 1/1: a few mV of offset by hand estimate, tens of ns of t_d
 xmp_ib m_d m_rb m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp B input, as ramp A's
 xmp_iv m_o m_vth m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VTH input, as the ramps'
 xmn_md m_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode, L=2 for matching

@@ -178,7 +178,7 @@ logic in SystemVerilog with its self-checking bench and its ORFS flow; the datas
 reviews (`ladder`, `vgwin`, `bow`, `tilt`, `resnoise`, which `signoff run` does not run as no row uses them);
 five planted faults; a CPU table per bench; the missing-clock hold (design review R20's second choice: when CLK has
 made no edge for ~3 us every notch switch opens and the loop is held until CLK returns; the `noclk` bench and its
-rows `noclk_dev` and `noclk_settle` at every corner, met in scratch runs of the committed netlists at 0.71% and
+rows `noclk_dev` and `noclk_settle` at every corner, met in the CI run of commit db6e87d at 0.71% and
 0.42% at worst against 1% and 0.5%, design notes "The missing-clock hold"). Open, in `signoff/pending`: the
 missing-clock oscillator, R20's first choice (three designs tried and not taken, the third kept on branch
 `missing-clock-attempt-3`), HOLD brought out to a pin, the fight-free latches (the latch flip is numeric), the VG

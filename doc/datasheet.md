@@ -241,8 +241,8 @@ simulated extracted (wiring capacitance) in every row.
   capacitor keeps VG and VREF, and the window that was running keeps its charge until CLK returns, then goes on
   where it stopped. With CLK stopped for 200 us after start-up and +-10 mV (3 sigma) inside the choppers, VREF
   stayed within 0.71% of its value before the stop and within 0.42% of its final value from 100 us after each
-  switch-over (the `noclk` bench; rows noclk_dev and noclk_settle, at most 1% and 0.5%; figures from scratch runs
-  of the committed netlists, design notes "The missing-clock hold"). While CLK is missing the chopper does not
+  switch-over (the `noclk` bench; rows noclk_dev and noclk_settle, at most 1% and 0.5%; CI run of commit db6e87d,
+  design notes "The missing-clock hold"). While CLK is missing the chopper does not
   turn and the loop does not correct VREF: a long pause leaves VREF to the hold capacitor's leakage (not
   simulated beyond 200 us). The hold's flag is not on a pin in this release, so tie `losc` low.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
