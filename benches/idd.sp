@@ -4,7 +4,7 @@ TUNREF idd: supply current averaged over whole chopping periods at steady state,
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
-xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref tunref
+xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1) i(vsup)
 .control

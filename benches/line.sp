@@ -6,7 +6,7 @@ TUNREF line: VREF change from vdd_min to vdd_max, each averaged over whole chopp
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd} 60u {vdd} 70u {vdd_min} 240u {vdd_min} 250u {vdd_max})
-xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref tunref
+xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1)
 .control

@@ -17,8 +17,8 @@ vgl gl 0 pwl(0 1 201u 1 201.001u 0 401u 0 401.001u 1)
 vgh gh 0 pwl(0 0 203.5u 0 203.501u 1 401u 1 401.001u 0)
 bclkl clkl 0 v=v(clk)*v(gl)
 bclkh clkh 0 v=max(v(clk),v(vdd)*v(gh))
-xpos vdd 0 clkl t0 t1 t2 t3 t4 t5 vrefp tunref_probe vos={vos3s}
-xneg vdd 0 clkh t0 t1 t2 t3 t4 t5 vrefn tunref_probe vos={-vos3s}
+xpos vdd 0 clkl t0 t1 t2 t3 t4 t5 vrefp holdp tunref_probe vos={vos3s}
+xneg vdd 0 clkh t0 t1 t2 t3 t4 t5 vrefn holdn tunref_probe vos={-vos3s}
 cloadp vrefp 0 {c_load}
 cloadn vrefn 0 {c_load}
 .save v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1) v(xpos.hold) v(xneg.hold)

@@ -4,7 +4,7 @@
 *        which chopping must remove (the ripple and offset benches, design review R10);
 *   VSTEP in series with SA OUTSIDE the choppers: a step at the OTA's input as the loop sees it (step bench).
 * Parameters: vos (V, DC), vstep (V), tstep (s, time of the step).
-.subckt tunref_probe VDD VSS CLK T0 T1 T2 T3 T4 T5 VREF vos=0 vstep=0 tstep=1
+.subckt tunref_probe VDD VSS CLK T0 T1 T2 T3 T4 T5 VREF HOLD vos=0 vstep=0 tstep=1
 xcore  VREF SA TTOP TBOT VSS                         tunref_core
 xtrim  TTOP TBOT SB T0 T1 T2 T3 T4 T5 VDD VSS        tunref_trim
 vstep  SA SAX pulse(0 {vstep} {tstep} 1n 1n 1 2)

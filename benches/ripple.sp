@@ -9,7 +9,7 @@ TUNREF ripple: chopping ripple at VREF into 10 pF, peak to peak over whole chopp
 .include $ROOT/benches/fixture.inc
 .param vos3s=10m
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
-xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref tunref_probe vos={vos3s}
+xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref_probe vos={vos3s}
 cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
 .control

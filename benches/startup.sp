@@ -8,7 +8,7 @@ TUNREF startup: time from the start of a 10 us supply ramp until VREF stays with
 .include $ROOT/spice/tunref.spice
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
-xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref  tunref
+xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload  vref  0 {c_load}
 .save v(vref) v(xdut.ph1)
 .control

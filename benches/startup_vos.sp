@@ -8,8 +8,8 @@ TUNREF startup_vos: start-up with a 3-sigma offset of each sign inside the chopp
 .include $ROOT/benches/fixture.inc
 .param vos3s=10m
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
-xpos vdd 0 clk t0 t1 t2 t3 t4 t5 vrefp tunref_probe vos={vos3s}
-xneg vdd 0 clk t0 t1 t2 t3 t4 t5 vrefn tunref_probe vos={-vos3s}
+xpos vdd 0 clk t0 t1 t2 t3 t4 t5 vrefp holdp tunref_probe vos={vos3s}
+xneg vdd 0 clk t0 t1 t2 t3 t4 t5 vrefn holdn tunref_probe vos={-vos3s}
 cloadp vrefp 0 {c_load}
 cloadn vrefn 0 {c_load}
 .save v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1)

@@ -6,7 +6,7 @@ TUNREF step: a 1 mV step in series with SA, outside the choppers, chopping and n
 .include $ROOT/benches/probe_wiring.inc
 .include $ROOT/benches/fixture.inc
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
-xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref tunref_probe vstep=1m tstep=240u
+xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref_probe vstep=1m tstep=240u
 cload vref 0 {c_load}
 .save v(vref) v(xdut.ph1)
 .control

@@ -176,7 +176,7 @@ def test_main_prints_three_figures(tmp_path):
     ic = (tmp_path / "run" / "trim_c32_tm40.ic").read_text()
     assert ".ic v(xdut.xclk.cq) = 1.8" in ic        # the clock generator keeps its state
     assert ".ic v(vdd)" not in ic                     # source nodes are the deck's
-    assert "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref" in deck
+    assert "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF HOLD tunref" in deck
     assert ".include %s" % (ROOT / "spice" / "tunref.spice") in deck
     lines = [l for l in deck.splitlines() if l.startswith(".include")]
     assert lines[0].endswith("header.spice") and lines[1].endswith("cells.spice")

@@ -280,7 +280,7 @@ class Bench:
         half = 0.5 * self.t_clk
         lines = self._head("TUNREF trim bench: code %d at %g C, %s" % (code, temp_c, "warm" if ic else "cold"))
         lines += [".include %s" % (self.root / "spice" / "tunref.spice"),
-                  "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF tunref"]
+                  "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF HOLD tunref"]
         if ic is None:
             lines += [
                 "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",
