@@ -25,9 +25,8 @@
 // (doc/design-notes.md, "A window that caught the notch's release"); READY comes 75 us or more after that release
 // (the release is on the first notch edge after NT falls, within 10 us).
 //
-// LOSC: the flag of the missing-clock detector, high while CLK is missing. The reference's clock generator holds the
-// loop then (HOLD), but HOLD is NOT brought out to a pin in this release (signoff/pending, tunref-hold-flag): the port is here so that the
-// interface does not change when it comes, and the bench drives it. Since CLK is the clock that is missing, no
+// LOSC: the flag of the missing-clock detector, TUNREF's HOLD pin, high while CLK is missing and the reference's
+// clock generator holds the loop. Since CLK is the clock that is missing, no
 // clocked path could lower READY: LOSC enters the same asynchronous clear as NT, so READY falls within gate delays,
 // and rises again only READY_PERIODS clean chopping periods after LOSC has fallen and CLK runs. The trim logic just
 // stops with CLK and loads nothing while LOSC is high (the chopper, and PH1, stand still in the hold): a pending
@@ -55,7 +54,7 @@ module tunref_ctrl #(
     input  wire       clk,    // CLK, 200 kHz, the reference's clock
     input  wire       rst_n,  // RSTN, asynchronous reset, active low
     input  wire       nt,     // NT from tunref_bias: high during start-up (asynchronous to CLK)
-    input  wire       losc,   // missing-clock detector's flag, high while CLK is missing (not on a pin yet)
+    input  wire       losc,   // missing-clock detector's flag (TUNREF's HOLD pin), high while CLK is missing
     input  wire       ph1,    // PH1 from tunref_clkgen: the chop state C (high: straight), changes after CLK rises
     input  wire       sck,    // serial clock, up to 1 MHz, idle low
     input  wire       csn,    // serial frame select, active low, idle high

@@ -34,7 +34,7 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 | output follower | `spice/tunref_out.spice` | VG VREF IBP VDD VSS |
 | clock generator | `spice/tunref_clkgen.spice` | CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS |
 | bias and start-up | `spice/tunref_bias.spice` | VREF VG IBN IBP NT VDD VSS |
-| top level (wiring) | `spice/tunref.spice` | VDD VSS CLK T0..T5 VREF |
+| top level (wiring) | `spice/tunref.spice` | VDD VSS CLK T0..T5 VREF HOLD |
 | control logic (digital, sky130_fd_sc_hd) | `rtl/tunref_ctrl.sv`, flow in `flow/` | clk rst_n nt losc ph1 sck csn sdi t[5:0] ready |
 
 ## Results

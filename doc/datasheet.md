@@ -18,9 +18,10 @@ Analog block `tunref` (`spice/tunref.spice`):
 |---|---|---|---|
 | VDD | supply | 1.7 to 1.9 V | supply; the reference starts from a 10 us ramp |
 | VSS | supply | 0 V | ground; also the pnp substrate |
-| CLK | input | 0 / VDD, 200 kHz | the chopping clock: 100 kHz chopping, one notch window per chopping period. Must run (see Limits) |
+| CLK | input | 0 / VDD, 180 to 220 kHz, 40 to 60% duty | the chopping clock (200 kHz nominal): chopping at half its rate, one notch window per chopping period. Must run (see Limits) |
 | T0..T5 | input | 0 / VDD | trim code, unsigned, VREF rising with the code; 32 is the centre. From `tunref_ctrl` |
 | VREF | output | 1.250 V | the reference, for 10 pF and a DC load within the range below |
+| HOLD | output | 0 / VDD | high while CLK is missing and the loop is held (see Limits); to `tunref_ctrl`'s `losc` |
 
 Digital block `tunref_ctrl` (`rtl/tunref_ctrl.sv`, sky130_fd_sc_hd; TUNREF's PH1 and NT are taken from the
 clock generator and the bias cell):
@@ -30,7 +31,7 @@ clock generator and the bias cell):
 | clk | input | CLK, the same 200 kHz clock as TUNREF's |
 | rst_n | input | asynchronous reset, active low: T = 32, READY low, any word not yet loaded dropped |
 | nt | input | NT from the bias cell (high during start-up) |
-| losc | input | the missing-clock hold's flag; the flag is not brought out of the reference in this release (see Limits): tie low |
+| losc | input | HOLD from TUNREF, the missing-clock hold's flag |
 | ph1 | input | PH1 from the clock generator (the chop state) |
 | sck, csn, sdi | input | serial port: SPI mode 0, write only |
 | t[5:0] | output | to T5..T0 of TUNREF |
@@ -244,7 +245,7 @@ simulated extracted (wiring capacitance) in every row.
   switch-over (the `noclk` bench; rows noclk_dev and noclk_settle, at most 1% and 0.5%; CI run of commit db6e87d,
   design notes "The missing-clock hold"). While CLK is missing the chopper does not
   turn and the loop does not correct VREF: a long pause leaves VREF to the hold capacitor's leakage (not
-  simulated beyond 200 us). The hold's flag is not on a pin in this release, so tie `losc` low.
+  simulated beyond 200 us). HOLD is high during the hold; wire it to `tunref_ctrl`'s `losc`, so that READY falls.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
   follower, the clock generator and the bias cell are simulated as schematics (the table says "part schematic").
 - **The control logic** is synthesised, placed and routed by ORFS (router DRC only); it is not simulated at gate
