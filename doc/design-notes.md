@@ -519,3 +519,49 @@ regenerated with it. Fix: the patch made again from the current notch (the same 
 it applies, and the patched copy's ripple bench read 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot
 against 0.5 mV (`signoff sim signoff/tunref.toml ripple --corner C` in a patched copy). Every fault's patch is
 now dry-run against the tree before a CI run.
+
+## The trim tree's leakage by design (design review R27)
+
+**The tree's leakage rested on the kit's n+/p+ leakage ratio.** Every tree node hangs on a tap through an on
+gate, so the junctions of all 252 devices draw on the Q2 leg; the gate of commit cd8a86a cancelled the nfets' n+
+leakage to VSS with its pfets' p+ leakage from the n-well at VDD (pfet 9x the nfet's width). In silicon that ratio
+may be off by 2x. Scratch deck (the drawn core and the trim cell, an ideal servo forcing SA = SB, ff 125 C): with
+the tree nfets' junction areas alone at 0.5x and 2x, VREF moved -0.76 and +1.52 mV at code 0 (-0.70 and +1.41 mV
+at code 63), which the 27 C trim cannot remove. Fix: every tree body on one well node BW (the pfets' n-well, the
+nfets' p-well in a deep n-well tied to BW as well), held by a five-transistor follower on S102, the string node
+at the middle of the 64 taps. A junction then sees only its tap's few mV from the middle, and the wells' leakage
+to the substrate comes from VDD through the follower. Same deck, code 32: VREF 0.011 mV below the cell with no
+tree junctions at all, 0.005 and 0.023 mV below with the nfets' areas at 0.5x and 2x; code 0 and 63, 0.002 and
+0.022 mV. The pfets went from W=9 to W=2: with their bodies at the tap the gate keeps its on-resistance (1.31 /
+3.38 / 1.04 kohm at tt / ss_cold / ff_hot, against 1.26 / 3.72 / 0.93 kohm; scratch deck of one gate, 1 mV
+across).
+
+**The kit's p-well/deep-n-well diode gave the well node a false solution.** With the DNW at VDD and the
+junction modelled by `sky130_fd_pr__model__parasitic__diode_pw2dn` (anode BW, cathode VDD), ngspice's operating
+point put BW at -0.16 V with the follower alone (ff, 125 C) and, in the whole trim cell, 0.3 V below or above the
+taps, where the forward-biased junctions fed tens of uA into the string (VREF 1.51 V in the servo deck). Removing
+that one diode gave BW 5.3 mV from its input (the follower's own offset, below). Cause: not found (the same diode passes no current at all on its
+own at 1.35 V reverse); the model is not trusted here. Fix: the DNW tied to BW, so the p-well/DNW junction has no
+bias and needs no model; the DNW's and the n-well's leakage to the substrate are `diode_ps2dn` and
+`diode_pd2nw` from VSS to BW (0.24 nA for the n-well at ff, 125 C).
+
+**The follower's own offset set the leakage.** A first follower (pfet_01v8_lvt pair W=5 L=4, nfet_01v8 mirror
+L=8) sat 7.8 mV above S102 in the servo deck at ff 125 C, where the taps are at 0.49 V and the mirror diode at
+0.66 V: the pair's drains differ by 0.17 V, and DIBL turns that into offset. VREF was then 0.33 mV low, and the
+nfets at 0.5x and 2x spread it by 0.52 mV. Fix: pair L=8 and an lvt mirror (its diode near BW): 0.48 mV above
+S102 in the same deck, and the follower alone reads +0.24 / -0.92 / -2.9 mV at ff 125 C / tt / ss -40 C, where
+only the hot figure matters (the junctions leak about 1e-5 as much at -40 C).
+
+**Scratch decks need the run folder's `.spiceinit`.** Decks written by hand for the above first ran without
+`ngbehavior=hsa` ("No compatibility mode selected"); they were rerun with it, as the known-here facts say.
+
+**Runs on the new cell (commit abc402b), and what was not run.** `signoff sim signoff/tunref.toml ladder --corner
+tt`: step 1.280 mV, INL 0.158 LSB, DNL 0.309 LSB (0.160 / 0.308 on the old cell, same command). `signoff sim
+signoff/tunref.toml trim --corner ff_hot`, given without `--samples 0`, ran the row's mismatch samples at ff_hot
+in parallel and was stopped; the samples that finished read inaccuracy_pct / drift_ppm / code 0.2465 / 22.075 /
+32 (seed 2), 0.2183 / 24.228 / 36 (3), 0.2740 / 28.812 / 32 (4), 0.2585 / 22.062 / 34 (5), 0.2458 / 20.659 / 35
+(6), 0.2052 / 23.534 / 32 (7) and 0.2236 / 22.698 / 31 (8), all within 0.5%. A scratch copy of the worktree with
+the tree nfets' ad, as, pd and ps at 0.5x, the same command, finished seeds 2, 3 and 6: 0.2465 / 22.195, 0.2218 /
+24.444 and 0.2458 / 21.079, the same codes, VREF(125 C) 0.024, 0.045 and 0.087 mV lower than the product's, which
+is within the readings' settling tolerance (0.1 mV). Not run: the nominal ff_hot trim (`--samples 0`) of the
+product and of the 0.5x and 2x copies, trim at tt and ss_cold, offset at ss_cold.
