@@ -563,5 +563,19 @@ in parallel and was stopped; the samples that finished read inaccuracy_pct / dri
 (6), 0.2052 / 23.534 / 32 (7) and 0.2236 / 22.698 / 31 (8), all within 0.5%. A scratch copy of the worktree with
 the tree nfets' ad, as, pd and ps at 0.5x, the same command, finished seeds 2, 3 and 6: 0.2465 / 22.195, 0.2218 /
 24.444 and 0.2458 / 21.079, the same codes, VREF(125 C) 0.024, 0.045 and 0.087 mV lower than the product's, which
-is within the readings' settling tolerance (0.1 mV). Not run: the nominal ff_hot trim (`--samples 0`) of the
-product and of the 0.5x and 2x copies, trim at tt and ss_cold, offset at ss_cold.
+is within the readings' settling tolerance (0.1 mV).
+
+**The junction ratio no longer matters (the check of design review R27).** `signoff sim signoff/tunref.toml trim
+--corner ff_hot --samples 0` on the cell of commit abc402b, and the same in two scratch copies with the tree
+nfets' ad, as, pd and ps alone scaled by 0.5 and by 2 (the product keeps its true areas), all on the bench
+settings of that commit:
+
+| tree nfet junctions | kept code | VREF at 27 C | VREF at 125 C | inaccuracy | drift |
+|---|---|---|---|---|---|
+| 1x (the product) | 33 | 1.252055 V | 1.246858 V | 0.2513% | 25.27 ppm/C |
+| 0.5x | 33 | 1.252055 V | 1.246867 V | 0.2507% | 25.23 ppm/C |
+| 2x | 33 | 1.252055 V | 1.246843 V | 0.2526% | 25.34 ppm/C |
+
+A 4:1 change of the n+/p+ leakage ratio moves VREF at 125 C by 0.024 mV, against about 2.2 mV (0.76 + 1.52 mV,
+code 0) for the cell that cancelled its nfets' leakage with its pfets'. The rows at tt and ss_cold and the offset
+at ss_cold (R5) on this cell are the whole sign-off run's.
