@@ -1,5 +1,5 @@
 * Bench fixture shared by TUNREF's transient decks (bench side only, never in the product).
-* The trim code, the 200 kHz clock following the supply, and the 10 pF load. Each deck gives its own supply
+* The trim code and the 200 kHz clock, each through a source impedance and following the supply. Each deck gives its own supply
 * source VSUP on node vdd (a ramp from 0, so every transient starts from a defined, all-zero state: uic).
 * Parameters: code (0..63, default 32 = mid range).
 .param code=32
@@ -9,15 +9,25 @@
 .param b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
-* CLK: a 0/1 square at f_clk with 0.2 ns edges (a logic clock), scaled by the supply so that it follows VDD
-* during the ramp. No time-step guards: the latch flip of the first cut is numeric, and with Gear integration and
-* these edges the six mismatch samples that had flipped ran clean without guards (design notes, "What flipped
-* the latch"); the fight-free latches stay pending.
-vclkn clkn 0 pulse(0 1 {0.5/f_clk} 0.2n 0.2n {0.5/f_clk-0.2n} {1/f_clk})
-bclk clk 0 v=v(vdd)*v(clkn)
-bt0 t0 0 v=v(vdd)*{b0}
-bt1 t1 0 v=v(vdd)*{b1}
-bt2 t2 0 v=v(vdd)*{b2}
-bt3 t3 0 v=v(vdd)*{b3}
-bt4 t4 0 v=v(vdd)*{b4}
-bt5 t5 0 v=v(vdd)*{b5}
+* Bench clock (the specification: signals and clocks through a real source impedance with real edges): an
+* ideal 0/1 pulse at f_clk with 2 ns edges, high for duty/f_clk between its 50% points, scaled by the supply so
+* that it follows VDD during the ramp, then 1 kOhm in series into the CLK pin (a logic driver's output
+* resistance). The trim code's pins T0..T5 likewise through 10 kOhm each (a register's output through a weak
+* driver and its wire). Gear integration carries the 2 ns edges (design notes, "What flipped the latch").
+* Parameters: duty (CLK's high share, default 0.5).
+.param duty=0.5
+vclkn clkn 0 pulse(0 1 {0.5/f_clk} 2n 2n {duty/f_clk-2n} {1/f_clk})
+bclk clks 0 v=v(vdd)*v(clkn)
+rclk clks clk 1k
+bt0 t0s 0 v=v(vdd)*{b0}
+bt1 t1s 0 v=v(vdd)*{b1}
+bt2 t2s 0 v=v(vdd)*{b2}
+bt3 t3s 0 v=v(vdd)*{b3}
+bt4 t4s 0 v=v(vdd)*{b4}
+bt5 t5s 0 v=v(vdd)*{b5}
+rt0 t0s t0 10k
+rt1 t1s t1 10k
+rt2 t2s t2 10k
+rt3 t3s t3 10k
+rt4 t4s t4 10k
+rt5 t5s t5 10k

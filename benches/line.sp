@@ -8,14 +8,14 @@ TUNREF line: VREF change from vdd_min to vdd_max, each averaged over whole chopp
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd} 60u {vdd} 70u {vdd_min} 240u {vdd_min} 250u {vdd_max})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload vref 0 {c_load}
-.save v(vref) v(xdut.ph1)
+.save v(vref) v(xdut.ph1) v(hold) v(clk)
 .control
 set num_threads=1
 tran 250n 335u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata line.dat v(vref) v(xdut.ph1)
+wrdata line.dat v(vref) v(xdut.ph1) v(hold) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

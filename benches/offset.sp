@@ -8,14 +8,14 @@ TUNREF offset: residual OTA input offset with chopping on, averaged over whole c
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload vref 0 {c_load}
-.save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
+.save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb) v(hold) v(clk)
 .control
 set num_threads=1
 tran 250n 225u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata offset.dat v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
+wrdata offset.dat v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb) v(hold) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

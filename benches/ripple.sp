@@ -11,14 +11,14 @@ TUNREF ripple: chopping ripple at VREF into 10 pF, peak to peak over whole chopp
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref_probe vos={vos3s}
 cload vref 0 {c_load}
-.save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
+.save v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb) v(hold) v(clk)
 .control
 set num_threads=1
 tran 250n 245u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ripple.dat v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb)
+wrdata ripple.dat v(vref) v(xdut.ph1) v(xdut.sa) v(xdut.sb) v(hold) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

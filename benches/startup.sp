@@ -10,14 +10,14 @@ TUNREF startup: time from the start of a 10 us supply ramp until VREF stays with
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref
 cload  vref  0 {c_load}
-.save v(vref) v(xdut.ph1)
+.save v(vref) v(xdut.ph1) v(hold) v(clk)
 .control
 set num_threads=1
 tran 250n 255u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.dat v(vref) v(xdut.ph1)
+wrdata startup.dat v(vref) v(xdut.ph1) v(hold) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

@@ -12,14 +12,14 @@ xpos vdd 0 clk t0 t1 t2 t3 t4 t5 vrefp holdp tunref_probe vos={vos3s}
 xneg vdd 0 clk t0 t1 t2 t3 t4 t5 vrefn holdn tunref_probe vos={-vos3s}
 cloadp vrefp 0 {c_load}
 cloadn vrefn 0 {c_load}
-.save v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1)
+.save v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1) v(holdp) v(holdn) v(clk)
 .control
 set num_threads=1
 tran 250n 255u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.dat v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1)
+wrdata startup.dat v(vrefp) v(vrefn) v(xpos.ph1) v(xneg.ph1) v(holdp) v(holdn) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

@@ -8,14 +8,14 @@ TUNREF step: a 1 mV step in series with SA, outside the choppers, chopping and n
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 xdut vdd 0 clk t0 t1 t2 t3 t4 t5 vref hold tunref_probe vstep=1m tstep=240u
 cload vref 0 {c_load}
-.save v(vref) v(xdut.ph1)
+.save v(vref) v(xdut.ph1) v(hold) v(clk)
 .control
 set num_threads=1
 tran 250n 365u uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata step.dat v(vref) v(xdut.ph1)
+wrdata step.dat v(vref) v(xdut.ph1) v(hold) v(clk)
 * ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
 rusage time
 .endc

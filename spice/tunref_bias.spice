@@ -87,4 +87,42 @@ xb1 SQB SQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 xb2 SQB SQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min inverter
 xb3 NT SQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives NT into the clock generator
 xb4 NT SQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives NT
+* ---- estimated wire loads (schematic only; a drawn cell carries its extracted wiring instead) ----
+* 50 fF on each port net: the drawn OTA's extracted port nets read 46 to 115 fF and the drawn core's 12 to 17 fF
+* inside the cell alone, plus about 300 um of wire to the next cell at ~0.1 fF/um (narrow met1 over field).
+* 20 fF on each net inside the cell: the drawn core's internal nets read 18 to 48 fF (median 24 fF). Extracted
+* figures from `signoff extract signoff/tunref_core.toml tunref_core` and `... tunref_ota.toml tunref_ota`.
+cw_vref VREF VSS 50f $ port net: its share of the wiring to the next cell
+cw_vg VG VSS 50f $ port net: its share of the wiring to the next cell
+cw_ibn IBN VSS 50f $ port net: its share of the wiring to the next cell
+cw_ibp IBP VSS 50f $ port net: its share of the wiring to the next cell
+cw_nt NT VSS 50f $ port net: its share of the wiring to the next cell
+cw_vdd VDD VSS 50f $ supply wiring
+cw_nb NB VSS 20f
+cw_pb PB VSS 20f
+cw_rs RS VSS 20f
+cw_rb1 rb1 VSS 20f
+cw_rb2 rb2 VSS 20f
+cw_rb3 rb3 VSS 20f
+cw_x X VSS 20f
+cw_xs xs VSS 20f
+cw_vth VTH VSS 20f
+cw_rt1 rt1 VSS 20f
+cw_rt2 rt2 VSS 20f
+cw_rt3 rt3 VSS 20f
+cw_rt4 rt4 VSS 20f
+cw_rt5 rt5 VSS 20f
+cw_rt6 rt6 VSS 20f
+cw_rt7 rt7 VSS 20f
+cw_eq EQ VSS 20f
+cw_ca CA VSS 20f
+cw_ct CT VSS 20f
+cw_co CO VSS 20f
+cw_kk KK VSS 20f
+cw_kb KB VSS 20f
+cw_tc TC VSS 20f
+cw_sa sa VSS 20f
+cw_sq SQ VSS 20f
+cw_sb sb VSS 20f
+cw_sqb SQB VSS 20f
 .ends tunref_bias

@@ -33,4 +33,13 @@ xm10 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 p
 xm11 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 11 of 13
 xm12 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 12 of 13
 xm13 VREF IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit 13 of 13: one unit above the 12 uA budget for the follower's current at ss, -40 C (3.52 uA, above)
+* ---- estimated wire loads (schematic only; a drawn cell carries its extracted wiring instead) ----
+* 50 fF on each port net: the drawn OTA's extracted port nets read 46 to 115 fF and the drawn core's 12 to 17 fF
+* inside the cell alone, plus about 300 um of wire to the next cell at ~0.1 fF/um (narrow met1 over field).
+* 20 fF on each net inside the cell: the drawn core's internal nets read 18 to 48 fF (median 24 fF). Extracted
+* figures from `signoff extract signoff/tunref_core.toml tunref_core` and `... tunref_ota.toml tunref_ota`.
+cw_vg VG VSS 50f $ port net: its share of the wiring to the next cell
+cw_vref VREF VSS 50f $ port net: its share of the wiring to the next cell
+cw_ibp IBP VSS 50f $ port net: its share of the wiring to the next cell
+cw_vdd VDD VSS 50f $ supply wiring
 .ends tunref_out

@@ -3,9 +3,10 @@
 simulator. It reads the deck tunref.trim wrote (the T bits, `option temp`, the stop time, the wrdata and wrnodev
 paths) and writes what a running reference would give: for a transient, VREF = a synthetic VREF(T, code) plus a
 small square ripple at the chopping frequency and PH1 toggling at 100 kHz, and an end state of .ic lines; for an
-operating point (`op`), an .ic state of the frozen loop's nodes. FAKE_MODE picks a fault: dead (VREF near 0), stuck
-(PH1 never toggles), unsettled (VREF still ramping), wrongtemp (the log reports another temperature), crash
-(non-zero exit)."""
+operating point (`op`), an .ic state of the frozen loop's nodes; CLK (the pin) runs at 200 kHz and HOLD stays at 0.
+FAKE_MODE picks a fault: dead (VREF near 0), stuck (PH1 never toggles), unsettled (VREF still ramping), wrongtemp
+(the log reports another temperature), crash (non-zero exit), hold (HOLD rises for 1 us in the middle of every
+transient while CLK runs)."""
 
 import os
 import re
@@ -29,7 +30,14 @@ def main():
     vdd = float(m.group(1))
     code = 0
     for k in range(6):
-        lvl = float(re.search(r"^vt%d T%d 0 (\S+)" % (k, k), deck, re.M).group(1))
+        m = re.search(r"^bt%d T%dS 0 v=v\(VDD\)\*(\d)$" % (k, k), deck, re.M)
+        if m:                                   # a transient's bit, through its source resistor
+            if not re.search(r"^rt%d T%dS T%d 10k$" % (k, k, k), deck, re.M):
+                print("Error: no source resistor on T%d" % k)
+                return 1
+            lvl = vdd * int(m.group(1))
+        else:
+            lvl = float(re.search(r"^vt%d T%d 0 (\S+)" % (k, k), deck, re.M).group(1))
         code |= (1 if lvl > vdd / 2 else 0) << k
     temp_c = float(re.search(r"^option temp=(\S+)", deck, re.M).group(1))
     print("Doing analysis at TEMP = %f and TNOM = 27.000000" % (temp_c + (50.0 if mode == "wrongtemp" else 0.0)))
@@ -49,14 +57,16 @@ def main():
                 ".ic v(xdut.xnotch.c1) = %.6g\n.ic v(xdut.xclk.cq) = %g\n" % (vdd, v0, v0 - 0.6, v0 - 0.6, vdd))
     n = 4000
     with open(out, "w") as f:
-        f.write("time v(vref) v(xdut.ph1)\n")
+        f.write("time v(vref) v(xdut.ph1) v(hold) v(clk)\n")
         for i in range(n + 1):
             t = t_stop * i / n
             phase = (t * 100e3) % 1.0
             ph1 = vdd if phase < 0.5 and mode != "stuck" else 0.0
             ripple = 0.1e-3 if phase < 0.5 else -0.1e-3
             drift = 2e-3 * t / t_stop if mode == "unsettled" else 0.0
-            f.write("%.9e %.9e %.9e\n" % (t, v0 + ripple + drift, ph1))
+            clk = vdd if (t * 200e3) % 1.0 < 0.5 else 0.0
+            hold = vdd if mode == "hold" and abs(t - 0.5 * t_stop) < 0.5e-6 else 0.0
+            f.write("%.9e %.9e %.9e %.9e %.9e\n" % (t, v0 + ripple + drift, ph1, hold, clk))
     return 0
 
 

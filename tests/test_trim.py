@@ -197,8 +197,23 @@ def test_main_deck_sets_bits(tmp_path):
     r = _run_main(tmp_path)
     assert r.returncode == 0
     deck = (tmp_path / "run" / "trim_c48_t27.sp").read_text()    # 48 = T5 and T4
-    for k, level in enumerate(("0", "0", "0", "0", "1.8", "1.8")):
-        assert "vt%d T%d 0 %s\n" % (k, k, level) in deck
+    for k, level in enumerate((0, 0, 0, 0, 1, 1)):
+        assert "bt%d T%dS 0 v=v(VDD)*%d\n" % (k, k, level) in deck
+        assert "rt%d T%dS T%d 10k\n" % (k, k, k) in deck
+
+
+def test_main_deck_drives_clk_through_source_impedance(tmp_path):
+    # the bench clock convention (benches/fixture.inc): 2 ns edges, half the period high, 1 kOhm into CLK; the
+    # cold clock starts at the ramp's end, the warm one high and falling a quarter period in
+    r = _run_main(tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    cold = (tmp_path / "run" / "trim_c16_t27.sp").read_text()
+    warm = (tmp_path / "run" / "trim_c48_t27.sp").read_text()
+    assert "vclkn CLKN 0 pulse(0 1 1e-05 2e-09 2e-09 2.498e-06 5e-06)\n" in cold
+    assert "vclkn CLKN 0 pulse(1 0 1.25e-06 2e-09 2e-09 2.498e-06 5e-06)\n" in warm
+    for deck in (cold, warm):
+        assert "bclk CLKS 0 v=v(VDD)*v(CLKN)\n" in deck and "rclk CLKS CLK 1k\n" in deck
+        assert "wrdata" in deck and "v(hold) v(clk)" in deck
 
 
 @pytest.mark.parametrize("mode,words", [
@@ -207,6 +222,7 @@ def test_main_deck_sets_bits(tmp_path):
     ("unsettled", "not settled"),
     ("wrongtemp", "ran at"),
     ("crash", "ngspice"),
+    ("hold", "missing-clock hold fired"),
 ])
 def test_main_fails_without_figures(tmp_path, mode, words):
     r = _run_main(tmp_path, mode=mode)

@@ -2,7 +2,8 @@
 
 Run by signoff after each run of a deck (`post = "python3 -m tunref.benchpost BENCH ..."`), in the project's
 root, with SIGNOFF_DIR the run's folder and the corner's parameters in SIGNOFF_*. Each bench first proves its
-reference alive (design review R8); a dead run prints FAILED with the reason, no figure, and exits 1.
+reference alive (design review R8) and shows that the missing-clock hold stayed low while CLK ran (R24); a dead
+run or a hold that fired prints FAILED with the reason, no figure, and exits 1.
 Only the row's figure carries the row's name; every other printed value has a name of its own.
 """
 
@@ -12,8 +13,8 @@ import os
 import sys
 
 from tunref import zloop
-from tunref.measure import (ALIVE_TOL, VREF_NOM, BenchFailure, _interp, check_alive, env_float, period_averages,
-                            read_wrdata, window_mean, window_peak_to_peak)
+from tunref.measure import (ALIVE_TOL, VREF_NOM, BenchFailure, _interp, check_alive, check_hold, env_float,
+                            period_averages, read_wrdata, window_mean, window_peak_to_peak)
 
 
 def _waves(name):
@@ -30,9 +31,20 @@ def _col(w, name):
     return w[name]
 
 
+def _hold_ok(w, holds=("v(hold)",), vdd=None):
+    """R24: each copy's HOLD below VDD/2 from one clock period after the supply ramp to the end of the run, with
+    CLK (v(clk), the pin behind the bench's 1 kOhm) running throughout; else BenchFailure and no figure."""
+    t, f_clk = w["time"], env_float("f_clk")
+    t0 = env_float("t_ramp") + 1.0 / f_clk
+    for h in holds:
+        check_hold(t, _col(w, h), _col(w, "v(clk)"), env_float("vdd") if vdd is None else vdd, t0, t[-1],
+                   1.0 / f_clk, name=h)
+
+
 def idd(a):
     """Supply current averaged over whole chopping periods at steady state."""
     w = _waves("idd.dat")
+    _hold_ok(w)
     t, tc = w["time"], _chop_period()
     check_alive(t, _col(w, "v(vref)"), _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods)
     i = window_mean(t, _col(w, "i(vsup)"), a.t0, tc, a.periods)
@@ -43,6 +55,7 @@ def offset(a):
     """Residual input offset with chopping on: the mean of SA - SB over whole periods, the product as wired
     (in a mismatch sample, its own devices' offset)."""
     w = _waves("offset.dat")
+    _hold_ok(w)
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
     check_alive(t, _col(w, "v(vref)"), _col(w, "v(xdut.ph1)"), vdd, a.t0, tc, a.periods)
     sa, sb = _col(w, "v(xdut.sa)"), _col(w, "v(xdut.sb)")
@@ -64,6 +77,7 @@ def ripple(a):
     choppers (R10); the window includes the notch swaps (R11). Also the residual of that offset, |mean(SA - SB)|
     over the same window (R10, R19), a figure of its own with its own row."""
     w = _waves("ripple.dat")
+    _hold_ok(w)
     t, tc = w["time"], _chop_period()
     vref = _col(w, "v(vref)")
     check_alive(t, vref, _col(w, "v(xdut.ph1)"), env_float("vdd"), a.t0, tc, a.periods, tol=RIPPLE_ALIVE_TOL)
@@ -76,6 +90,7 @@ def ripple(a):
 def line(a):
     """|VREF(vdd_max) - VREF(vdd_min)|, each a mean over whole periods once settled after the supply step."""
     w = _waves("line.dat")
+    _hold_ok(w, vdd=min(env_float("vdd"), env_float("vdd_min"), env_float("vdd_max")))
     t, tc = w["time"], _chop_period()
     vref, ph1 = _col(w, "v(vref)"), _col(w, "v(xdut.ph1)")
     lo = check_alive(t, vref, ph1, env_float("vdd_min"), a.t0, tc, a.periods)
@@ -101,6 +116,7 @@ def startup(a):
     tags = [c for c in a.copies.split(",") if c]
     if not tags or any(c not in copies for c in tags):
         raise BenchFailure("--copies must name nom, pos or neg, got %r" % a.copies)
+    _hold_ok(w, holds=[{"nom": "v(hold)", "pos": "v(holdp)", "neg": "v(holdn)"}[c] for c in tags])
     for tag in tags:
         node, inst = copies[tag]
         v = _col(w, "v(%s)" % node)
@@ -132,6 +148,7 @@ def step(a):
     overshoot of the averages beyond their final change, and the alternating part of successive averages
     (design review R1: a second root near -1 shows as a period-to-period alternation)."""
     w = _waves("step.dat")
+    _hold_ok(w)
     t, tc, vdd = w["time"], _chop_period(), env_float("vdd")
     vref = _col(w, "v(vref)")
     check_alive(t, vref, _col(w, "v(xdut.ph1)"), vdd, a.t0, tc, a.periods)

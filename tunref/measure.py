@@ -129,6 +129,45 @@ def check_alive(t, vref, ph1, vdd, t0, period, count, tol=ALIVE_TOL):
     return mean
 
 
+def check_hold(t, hold, clk, vdd, t0, t1, clk_period, name="HOLD"):
+    """Design review R24: the missing-clock hold must never fire while CLK runs. From t0 to t1, CLK must cross
+    mid-supply with no gap longer than one clock period (else the bench's clock is not running and the check
+    shows nothing), and HOLD must stay below mid-supply at every time point. Raises BenchFailure, with the
+    first rise and the number of rises, otherwise. vdd is the lowest supply of the span (threshold vdd / 2)."""
+    if not t[0] <= t0 < t1 <= t[-1] * (1 + 1e-9):
+        raise BenchFailure("%s check span %.3e..%.3e s outside the simulated time %.3e..%.3e s"
+                           % (name, t0, t1, t[0], t[-1]))
+    if len(clk) != len(t) or len(hold) != len(t):
+        raise BenchFailure("%s check: CLK, HOLD and time differ in length" % name)
+    half = 0.5 * vdd
+    edges = [t0]
+    for i in range(1, len(t)):
+        if t[i] <= t0 or t[i - 1] >= t1:
+            continue
+        y0, y1 = clk[i - 1] - half, clk[i] - half
+        if y0 * y1 < 0:
+            edges.append(t[i - 1] + (t[i] - t[i - 1]) * y0 / (y0 - y1))
+    edges.append(t1)
+    gap, at = max((b - a, a) for a, b in zip(edges, edges[1:]))
+    if gap > clk_period * (1 + 1e-6):
+        raise BenchFailure("CLK not running: no edge for %.2f us from %.2f us, so the %s check shows nothing"
+                           % (gap * 1e6, at * 1e6, name))
+    rises, first, was_high = 0, None, False
+    for x, y in zip(t, hold):
+        if x < t0 or x > t1:
+            continue
+        high = y > half
+        if high and not was_high:
+            rises += 1
+            if first is None:
+                first = x
+        was_high = high
+    if rises:
+        raise BenchFailure("the missing-clock hold fired while CLK ran: %s rose above VDD/2 %d times from %.2f to "
+                           "%.2f us, first at %.3f us (design review R24)"
+                           % (name, rises, t0 * 1e6, t1 * 1e6, first * 1e6))
+
+
 def env_float(name):
     """A corner parameter that signoff passes as SIGNOFF_<NAME>; missing or unreadable is a failure."""
     key = "SIGNOFF_" + name.upper()

@@ -29,7 +29,7 @@ import re
 import sys
 from pathlib import Path
 
-from tunref.measure import BenchFailure, check_alive, read_wrdata, run_ngspice, window_mean
+from tunref.measure import BenchFailure, check_alive, check_hold, read_wrdata, run_ngspice, window_mean
 
 # The bench's blocks (signoff's `cell`) are the drawn ones, DRAWN below: $SIGNOFF_NETLIST holds them, drawn and
 # extracted. The other leaves come from their schematics in spice/.
@@ -80,7 +80,11 @@ PEAK_TEMP_C = 30.0
 # 1/beta (11.6): tens of mV. The check only tells the live solution from the bandgap's others (0 V, near 0.4 to
 # 0.6 V), so its window is 15%, not R8's 3% for chopped readings.
 OP_ALIVE_TOL = 0.15
-TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's 0.2 ns edges are breakpoints
+TRAN_STEP_S = 250e-9         # print step and largest time step; the clock's edges are breakpoints
+# The bench clock and trim pins as every transient bench drives them (benches/fixture.inc): CLK 0..VDD with 2 ns
+# edges and half its period high, through 1 kOhm; T0..T5 through 10 kOhm each.
+CLK_EDGE_S = 2e-9
+CLK_DUTY = 0.5
 # The drawn blocks: signoff puts them, extracted, in $SIGNOFF_NETLIST (the bench's `cell`); the search refuses to
 # run on a netlist that lacks one of them (review R22), since it would then trim a schematic in their place.
 DRAWN = ("tunref_core", "tunref_ota", "tunref_chop")
@@ -240,7 +244,7 @@ class Bench:
                            "cell must list them all (review R22)" % (self.netlist, ", ".join(lacking)))
         # R22: the log names the netlist the readings run on, and how much extracted wiring it carries
         n_wire = len(re.findall(r"(?im)^\s*c\S*\s", text))
-        print("trim: drawn blocks %s from %s, with %d capacitors (extracted wiring, none on a schematic)"
+        print("trim: drawn blocks %s from %s, with %d capacitors (the drawn blocks' extracted wiring)"
               % (", ".join(DRAWN), self.netlist, n_wire))
         if abs(self.vref_nom - VREF_NOM_V) > 1e-9:
             raise SimError("SIGNOFF_VREF_NOM %g V differs from the trim's design value %g V"
@@ -269,6 +273,15 @@ class Bench:
     def _bits(self, code):
         return ["vt%d T%d 0 %.6g" % (k, k, self.vdd if (code >> k) & 1 else 0.0) for k in range(6)]
 
+    @staticmethod
+    def _bits_driven(code):
+        """The trim pins as the transient benches drive them (benches/fixture.inc): each bit's level follows the
+        supply, through 10 kOhm."""
+        lines = []
+        for k in range(6):
+            lines += ["bt%d T%dS 0 v=v(VDD)*%d" % (k, k, (code >> k) & 1), "rt%d T%dS T%d 10k" % (k, k, k)]
+        return lines
+
     def _t_end(self, t_min):
         """The first time at or after t_min at which CLK is high a quarter of its period before it falls: the
         cold clock rises at t_ramp + k T_clk, the warm one at 3/4 T_clk + k T_clk, both high for half a period."""
@@ -277,7 +290,7 @@ class Bench:
         return base + 0.25 * self.t_clk + k * self.t_clk
 
     def deck(self, code, temp_c, name, t_sim, ic=None):
-        half = 0.5 * self.t_clk
+        high, low = CLK_DUTY * self.t_clk, (1.0 - CLK_DUTY) * self.t_clk     # between the edges' 50% points
         lines = self._head("TUNREF trim bench: code %d at %g C, %s" % (code, temp_c, "warm" if ic else "cold"))
         lines += [".include %s" % (self.root / "spice" / "tunref.spice"),
                   "xdut VDD 0 CLK T0 T1 T2 T3 T4 T5 VREF HOLD tunref"]
@@ -285,18 +298,19 @@ class Bench:
             lines += [
                 "* supply ramped from 0; every node starts at 0 (uic), so the start-up cell must bring VREF up",
                 "vvdd VDD 0 pwl(0 0 %.6g %.6g)" % (self.t_ramp, self.vdd),
-                "* bench clock 0..VDD, 0.2 ns edges (see benches/fixture.inc), from the end of the ramp",
-                "vclk CLK 0 pulse(0 %.6g %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, self.t_ramp, half - 0.2e-9,
-                                                                     self.t_clk)]
+                "* bench clock as benches/fixture.inc: 0..VDD with 2 ns edges, through 1 kOhm; from the ramp's end",
+                "vclkn CLKN 0 pulse(0 1 %.6g %.6g %.6g %.6g %.6g)" % (self.t_ramp, CLK_EDGE_S, CLK_EDGE_S,
+                                                                    high - CLK_EDGE_S, self.t_clk)]
         else:
             lines += [
                 "* warm start: the state of an earlier reading, the predicted change added (see tunref.trim)",
                 ".include %s" % ic,
                 "vvdd VDD 0 dc %.6g" % self.vdd,
                 "* bench clock at the state's phase: high, falling a quarter of its period in",
-                "vclk CLK 0 pulse(%.6g 0 %.6g 0.2n 0.2n %.6g %.6g)" % (self.vdd, 0.25 * self.t_clk, half - 0.2e-9,
-                                                                     self.t_clk)]
-        lines += self._bits(code)
+                "vclkn CLKN 0 pulse(1 0 %.6g %.6g %.6g %.6g %.6g)" % (0.25 * self.t_clk, CLK_EDGE_S, CLK_EDGE_S,
+                                                                    low - CLK_EDGE_S, self.t_clk)]
+        lines += ["bclk CLKS 0 v=v(VDD)*v(CLKN)", "rclk CLKS CLK 1k"]
+        lines += self._bits_driven(code)
         lines += [
             "cload VREF 0 %.6g" % self.c_load,
             ".control",
@@ -304,10 +318,10 @@ class Bench:
             "set wr_singlescale",
             "set wr_vecnames",
             "option temp=%g" % temp_c,
-            "save v(vref) v(xdut.ph1)",
+            "save v(vref) v(xdut.ph1) v(hold) v(clk)",
             "tran %.6g %.6g%s" % (TRAN_STEP_S, t_sim, "" if ic else " uic"),
             "wrnodev %s" % (name + ".state"),   # relative: ngspice lower-cases a path given to wrnodev
-            "wrdata %s v(vref) v(xdut.ph1)" % (name + ".dat"),
+            "wrdata %s v(vref) v(xdut.ph1) v(hold) v(clk)" % (name + ".dat"),
             "rusage time",
             ".endc",
             ".end",
@@ -449,6 +463,7 @@ class Bench:
         try:
             w = read_wrdata(str(dat_path))
             t, v, ph1 = w["time"], w["v(vref)"], w["v(xdut.ph1)"]
+            hold, clk = w["v(hold)"], w["v(clk)"]
         except KeyError as e:
             raise SimError("%s: waveform %s not written" % (dat_path.name, e))
         except BenchFailure as e:
@@ -457,7 +472,11 @@ class Bench:
             raise SimError("%s: the transient stopped at %.3g s of %.3g s" % (name, t[-1], t_sim))
         t_last = w_end - periods * self.t_chop
         t_prev = t_last - periods * self.t_chop
+        # R24: the missing-clock hold stays low while CLK runs: from a clock period after the ramp (cold), or
+        # over the whole warm reading, to its end
+        t_hold = self.t_ramp + self.t_clk if ic is None else 0.0
         try:
+            check_hold(t, hold, clk, self.vdd, t_hold, t[-1], self.t_clk)
             check_alive(t, v, ph1, self.vdd, t_prev, self.t_chop, 2 * periods)
             last = window_mean(t, v, t_last, self.t_chop, periods)
             prev = window_mean(t, v, t_prev, self.t_chop, periods)
