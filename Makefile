@@ -6,12 +6,14 @@
 #   make png     the layout pictures in doc/ (KLayout, layout/png.py)
 #   make logic   the control logic's bench alone; make flow: its ORFS flow alone
 #   make datasheet  the datasheet's and README's electrical table from a signoff run (tunref/datasheet.py)
+#   make crossings  the specification's crossings, once, outside CI: each block's shortest bench at the corners of
+#                crossings/tunref_crossings.toml, judged by signoff; then doc/crossings.md (tunref/crosstable.py)
 PYTHON ?= python3
 CONFIG := signoff/tunref.toml
 # the drawn cells' own configurations (kind analog): DRC, LVS and one row on each block alone
 CELL_CONFIGS := signoff/tunref_core.toml signoff/tunref_ota.toml signoff/tunref_chop.toml
 
-.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet plots clean
+.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9' 'matplotlib>=3.7'
@@ -69,6 +71,16 @@ datasheet:
 plots:
 	@test -n "$(RUN_NAME)" || { echo "plots: give RUN_NAME, the run's name as the plots cite it" >&2; exit 1; }
 	$(PYTHON) doc/plots.py $(RUN) --run-name "$(RUN_NAME)"
+
+# The crossings run costs about 40 transients (an hour of CPU on two cores): it is not part of make test. The table
+# names the commit it ran on; the target fails when signoff failed a row, after writing the table.
+CROSS_CONFIG := crossings/tunref_crossings.toml
+crossings: layout
+	@s=$$(date +%s); signoff run $(CROSS_CONFIG) --only spec -j 2; rc=$$?; \
+	  echo "signoff run $(CROSS_CONFIG) wall time: $$(( $$(date +%s) - s )) s"; \
+	  run="run of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/crossings.md' || echo ' with uncommitted changes')"; \
+	  $(PYTHON) -m tunref.crosstable build/signoff/tunref_crossings --config $(CROSS_CONFIG) \
+	    --run "$$run" --out doc/crossings.md || rc=1; exit $$rc
 
 cputime:
 	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS))
