@@ -1,6 +1,7 @@
 * Bench fixture shared by TUNREF's transient decks (bench side only, never in the product).
-* The trim code and the 200 kHz clock, each through a source impedance and following the supply. Each deck gives its own supply
-* source VSUP on node vdd (a ramp from 0, so every transient starts from a defined, all-zero state: uic).
+* The trim code and the 200 kHz clock, each through a source impedance and following the supply. Each deck gives
+* its own supply source VSUP on node vdd (a ramp from 0, so every transient starts from a defined, all-zero state:
+* uic), its 10 pF load, and saves v(hold) and v(clk) for the post script's hold check (design review R24).
 * Parameters: code (0..63, default 32 = mid range).
 .param code=32
 .param b0={code-2*floor(code/2)}

@@ -519,3 +519,69 @@ regenerated with it. Fix: the patch made again from the current notch (the same 
 it applies, and the patched copy's ripple bench read 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot
 against 0.5 mV (`signoff sim signoff/tunref.toml ripple --corner C` in a patched copy). Every fault's patch is
 now dry-run against the tree before a CI run.
+
+## Benches: source impedance, wire loads and the crossings (R29, R24)
+
+**The bench clock and trim pins.** The specification asks that benches feed signals and clocks through a real
+source impedance with real edges. Every transient bench (benches/fixture.inc) and the trim search's own decks
+(cold and warm readings) now drive CLK from a 0/1 pulse with 2 ns edges, scaled by the supply during its ramp and
+high for duty/f_clk between the 50% points (duty 0.5 unless a row sets it), through 1 kOhm, a logic driver's
+output resistance; T0..T5 follow the supply through 10 kOhm each, a register's weak output and its wire. The CLK
+pin loads two small gates, so 1 kOhm adds picoseconds; what matters is the 2 ns edge, ten times the old ideal
+0.2 ns. The warm trim readings keep their phase: each state is taken a quarter period before a CLK fall, on a
+whole clock period, and the warm clock starts high and falls a quarter period in, 2 ns edges included.
+
+**The hold is watched in every transient bench (R24).** Each deck saves v(hold) and v(clk); the post script
+(and the trim search for each reading) refuses its figure when HOLD rises above VDD/2 anywhere from one clock
+period after the supply ramp to the end of the run, and refuses to judge when CLK has no edge for a whole clock
+period there. At tt the new sources moved little (`signoff sim signoff/tunref.toml BENCH --corner tt`, this
+branch, wire loads included): `ripple` 0.0047 mV and residual 17.72 uV (0.0357 mV and 16.9 uV in the datasheet's
+CI run of commit 5c326bf), `startup` 60.22 us (50.11 us there: NT's release slipped by one notch edge), `offset`
+nominal 15.72 uV; HOLD stayed below 1 mV in all of them.
+
+**A chop toggle went missing with 2 ns edges.** `signoff sim signoff/tunref.toml offset --corner tt --samples 12`
+met its row in every sample (1.40 to 42.56 uV) and HOLD stayed low, but in sample 12 PH1 made one gap of 10.02 us
+instead of 5 us at 72.5 us: the divider missed one toggle, as in the table of "What flipped the latch" (there with
+trapezoidal integration; here with Gear). Samples 1 to 11 and the nominal run toggled every 5 us. The flip fell
+before the offset's window, so the figure stands; the post scripts check PH1's toggling only inside their
+windows, so a flip there would void a figure but a flip before it shows only as a phase slip. The clock generator
+was not changed here (not this block's); the cause (numeric or a real race at a 2 ns edge) is open.
+
+**Wire loads on the follower and the bias cell.** tunref_out and tunref_bias are still schematics, so each now
+carries an estimated wire load to VSS: 50 fF on each port net and 20 fF on each net inside the cell. Basis: the
+drawn core's extracted internal nets read 18 to 48 fF (median 24 fF) and its port nets 12 to 17 fF inside the cell
+alone; the drawn OTA's port nets 46 to 115 fF (`signoff extract signoff/tunref_core.toml tunref_core`,
+`signoff extract signoff/tunref_ota.toml tunref_ota`); a port net also runs to the next cell, about 300 um at
+~0.1 fF/um. The clock generator, notch and trim cell are other blocks' and carry none yet.
+
+**The crossings (`make crossings`).** The specification's crossings had never been run. crossings/
+tunref_crossings.toml (outside signoff/, which CI runs whole) holds five: ss -40 C 1.7 V res/cap low; ff 125 C
+1.7 V res/cap low and high; tt -40 C 1.8 V res/cap low; ff 125 C 1.9 V res/cap high; the short benches (ripple at
+CLK duty 40, 50 and 60%, startup, offset nominal, line, idd, loop, load) with the same limits, judged by
+`signoff run --only spec`; tunref/crosstable.py writes doc/crossings.md from its results. What it found is in
+that table; the ripple rows, from the first run on this branch:
+
+| crossing | duty 40% | duty 50% | duty 60% |
+|---|---|---|---|
+| ss, -40 C, 1.7 V, res/cap low | HOLD fired 41 times (first at 42.0 us) | 82 times (42.5 us) | 41 times (45.0 us) |
+| ff, 125 C, 1.7 V, res/cap low | 44 times (27.3 us) | met, 0.0269 mV, 34.4 uV | 43 times (30.5 us) |
+| ff, 125 C, 1.7 V, res/cap high | met, 0.0253 mV, 24.5 uV | met, 0.0308 mV, 18.9 uV | met, 0.0295 mV, 14.4 uV |
+| tt, -40 C, 1.8 V, res/cap low | 41 times (42.1 us) | met, 0.0145 mV, 30.9 uV | 41 times (40.1 us) |
+| ff, 125 C, 1.9 V, res/cap high | met, 0.0080 mV, 15.9 uV | met, 0.0080 mV, 13.2 uV | met, 0.0081 mV, 10.4 uV |
+
+Cause: the missing-clock detector's delay is an R C of a res_high_po and a MOS capacitor; with res and cap low
+it falls below CLK's longer half at 40/60% (3 us) at three crossings, and below the 2.5 us half itself at ss
+cold, so HOLD rises before each such edge and dumps the clamp's charge on release (review R24). With the hold
+check the benches refuse those figures; read from the same runs' waveforms (a scratch script over ripple.dat, not
+a bench figure) the ripple would have been 0.64 / 50.2 / 0.44 mV at ss cold (duty 40 / 50 / 60%), 0.038 / 0.35
+mV at ff 1.7 V res low (40 / 60%) and 0.67 / 6.39 mV at tt cold (40 / 60%), and the residual 256 to 533 uV
+against 60 uV.
+At ss cold every transient bench (startup, offset, line, idd) refused its figure for the same reason. A new
+case: at tt, -40 C, res/cap low the line bench's supply step from 1.7 to 1.9 V in 10 us fired HOLD 4 times
+(from 242.4 us, about 50 ns before each CLK edge during the step), with a 50/50 clock. The frozen benches met
+everywhere (phase margin 88.07 to 88.45 deg, load 4.91 to 8.31 uA); startup 40.2 to 70.1 us, offset nominal
+0.2 to 23.7 uV, line 0.029 to 0.030 mV and idd 27.4 to 40.3 uA where the hold stayed low. Fix: not in the
+benches; the clock generator's detector must be sized so that its shortest delay at every crossing exceeds the
+longest half period of CLK's accepted range by 30% (R24; the clock generator's own bench `clkdet` is to join
+the crossings configuration). signoff/tunref_cross.toml holds the failing case (ripple and its residual at ss,
+-40 C, 1.7 V, res/cap low, duty 40/50/60%) as rows CI can run once the clock generator is mended.
