@@ -14,7 +14,9 @@
 * ideal 0/1 pulse at f_clk with 2 ns edges, high for duty/f_clk between its 50% points, scaled by the supply so
 * that it follows VDD during the ramp, then 1 kOhm in series into the CLK pin (a logic driver's output
 * resistance). The trim code's pins T0..T5 likewise through 10 kOhm each (a register's output through a weak
-* driver and its wire). Gear integration carries the 2 ns edges (design notes, "What flipped the latch").
+* driver and its wire). Hazard: at trtol 20 a clock-generator latch can still flip numerically at a 2 ns edge
+* (offset bench, mismatch sample 12 at tt, one chop toggle missed at 72.5 us; clean at trtol 7; design notes,
+* "Benches: source impedance, wire loads and the crossings").
 * Parameters: duty (CLK's high share, default 0.5).
 .param duty=0.5
 vclkn clkn 0 pulse(0 1 {0.5/f_clk} 2n 2n {duty/f_clk-2n} {1/f_clk})

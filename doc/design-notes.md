@@ -544,8 +544,11 @@ met its row in every sample (1.40 to 42.56 uV) and HOLD stayed low, but in sampl
 instead of 5 us at 72.5 us: the divider missed one toggle, as in the table of "What flipped the latch" (there with
 trapezoidal integration; here with Gear). Samples 1 to 11 and the nominal run toggled every 5 us. The flip fell
 before the offset's window, so the figure stands; the post scripts check PH1's toggling only inside their
-windows, so a flip there would void a figure but a flip before it shows only as a phase slip. The clock generator
-was not changed here (not this block's); the cause (numeric or a real race at a 2 ns edge) is open.
+windows, so a flip there would void a figure but a flip before it shows only as a phase slip. The flip is
+numeric: the same deck rerun by hand in a copy of the run folder (its .spiceinit) flipped at the same 72.5 us
+(62 s of CPU), and with trtol 7 instead of the product's 20 it toggled every 5 us throughout (73 s; scratch decks
+from sample 12's run.sp, one line changed). The clock generator was not changed here (not this block's); its
+fight-free latches, or trtol 7 on the benches that must not flip, stay with its owner.
 
 **Wire loads on the follower and the bias cell.** tunref_out and tunref_bias are still schematics, so each now
 carries an estimated wire load to VSS: 50 fF on each port net and 20 fF on each net inside the cell. Basis: the
