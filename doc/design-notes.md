@@ -537,7 +537,10 @@ period after the supply ramp to the end of the run, and refuses to judge when CL
 period there. At tt the new sources moved little (`signoff sim signoff/tunref.toml BENCH --corner tt`, this
 branch, wire loads included): `ripple` 0.0047 mV and residual 17.72 uV (0.0357 mV and 16.9 uV in the datasheet's
 CI run of commit 5c326bf), `startup` 60.22 us (50.11 us there: NT's release slipped by one notch edge), `offset`
-nominal 15.72 uV; HOLD stayed below 1 mV in all of them.
+nominal 15.72 uV; and (`signoff sim signoff/tunref.toml step startup_vos idd line --corner tt -j 2`) overshoot
+0.01%, startup_vos 60.33 us, idd 27.755 uA, line 0.0149 mV: every row met, HOLD low in all. The trim search at tt (`signoff sim signoff/tunref.toml
+trim --corner tt --samples 0`) kept code 32 as before, inaccuracy 0.2524% and drift 26.46 ppm/C (0.2496% and 26.29
+in the CI run of commit 5c326bf), its warm readings clean of flips and of the hold (109 s of ngspice analysis).
 
 **A chop toggle went missing with 2 ns edges.** `signoff sim signoff/tunref.toml offset --corner tt --samples 12`
 met its row in every sample (1.40 to 42.56 uV) and HOLD stayed low, but in sample 12 PH1 made one gap of 10.02 us
