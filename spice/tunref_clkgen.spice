@@ -13,17 +13,14 @@
 * Benches: CLK with 0.2 ns edges and Gear integration. With 2 ns edges, in some mismatch samples the first
 * time step inside a CLK edge (~0.7 ns) let ngspice settle a latch in its other state (nodes behind off gates
 * jumped in that one step), and C missed a toggle (design notes, "A latch flipped numerically").
-* Missing clock (design review R3, R20): a detector times CLK's halves and, when CLK has made no edge for t_d,
-* raises HOLD, which opens every notch switch (NA = NB = 0) and, in the notch, clamps the OTA's output near VG;
-* Ch holds VG and VREF, the window that was running keeps its charge, and the divider keeps its state, so when CLK
-* returns the same window goes on where it stopped. The loop never runs unchopped. HOLD is a level, no latch: it
-* falls 22 to 43 ns after CLK's first edge back (the noclk bench's back_us, CI run of commit db6e87d). t_d, from CLK's last edge to HOLD (the `noclk` bench's hold_us,
-* benches/noclk.sp, `signoff sim signoff/tunref.toml noclk --corner C`): 3.07 / 3.33 / 2.87 us at tt / ss_cold /
-* ff_hot (the same in the CI run of commit db6e87d), against CLK's half period of 2.5 us; that bench holds VREF within its rows at every corner (design
-* notes, "The missing-clock hold"). While CLK runs the detector makes no switching event: each ramp is set back
-* to VDD at CLK's edge before it reaches VTH. It draws about 1.8 uA (the idd row at tt: 27.76 uA in the CI run
-* of commit db6e87d against 25.92 uA without it, CI run of commit 5c326bf); the 0.12 uA above is the rest. This is the review's second choice: the local oscillator (the
-* first) was tried three times and not taken (signoff/pending).
+* Missing clock (design review R3, R20, R24): a detector times CLK's halves and, when CLK has made no edge for
+* t_d, sets the flip-flop H. Its HOLD opens the notch's sharing switches and clamps the OTA's output, with the
+* integrating Cs, to VCL, the notch's buffered copy of VG: Ch holds VG and VREF, and the window that was running
+* is discarded, with the stopped chop state that it integrated before the hold. H clears only at a notch edge after
+* CLK is back, so the loop restarts on a whole window and never runs unchopped. The divider keeps its state.
+* t_d is sized against CLK's accepted range, 180 to 220 kHz at 40 to 60% duty (longest half 3.33 us), at
+* 1.3 x 3.33 = 4.34 us or more at every corner and crossing (the clkdet bench, design notes, "The missing-clock
+* hold against CLK's range"). The hold is the review's second choice; the local oscillator stays pending.
 .subckt tunref_clkgen CLK NT PH1 PH1B PH2 PH2B NA NAB NB NBB HOLD HOLDB VDD VSS
 * clock buffer and two-phase non-overlapping clock: f1 high while CLK low, f2 high while CLK high,
 * with a ~5 ns gap between them (slow f1d/f2d) (skew-proof master-slave flip-flops)
@@ -182,45 +179,38 @@ xmn72 db1_c b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmn73 VSS db1_c VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 MOS cap ~100 fF: sets the ~20 ns dead time with the L=4 pull-up
 xmp68 bd1 db1_c VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 limits crowbar on the slow cap edge
 xmn74 bd1 db1_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 limits crowbar on the slow cap edge
-* notch outputs with the T override and the hold: nab0 = NOR(a1, T), NA = NOR(nab0, HOLD); likewise NB
+* notch outputs with the T override: nab0 = NOR(a1, T), NA = not nab0; likewise NB
 xmp69 gna_x a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmp70 nab0 tq gna_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn75 nab0 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn76 nab0 tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
-xmp71 NA nab0 na_x VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2 with HOLD, W 2.52 in series: drives the notch switch gates as the inverter did (W 1.26)
-xmp71m na_x HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2: HOLD high opens every notch switch (NA = 0)
-xmn77 NA nab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2 pull-down, as the inverter's
-xmn77m NA HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2: HOLD pulls NA low
+xmp71 NA nab0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: drives the notch switch gates
+xmn77 NA nab0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: drives the notch switch gates
 xmp72 NAB NA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: complement of NA, one stage later
 xmn78 NAB NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: complement of NA, one stage later
 xmp73 gnb_x b1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmp74 nbb0 tq gnb_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn79 nbb0 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmn80 nbb0 tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
-xmp75 NB nbb0 nb_x VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2 with HOLD, as NA's
-xmp75m nb_x HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ NOR2: HOLD high opens every notch switch (NB = 0)
-xmn81 NB nbb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2 pull-down
-xmn81m NB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ NOR2: HOLD pulls NB low
+xmp75 NB nbb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: as NA
+xmn81 NB nbb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: as NA
 xmp76 NBB NB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ W 1.26/0.63: complement of NB, one stage later
 xmn82 NBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ W 1.26/0.63: complement of NB, one stage later
-* ---- missing-clock hold (design review R20, second choice): when CLK has made no edge for t_d (~3 us, CLK's
-* half period is 2.5 us), HOLD opens every notch switch (NA = NB = 0): Ch holds VG, the window that was running
-* keeps its charge on its Cs, and the divider keeps its state, so when CLK returns the same window goes on where
-* it stopped and the loop is never closed unchopped. No latch: HOLD is a level, true while a ramp is below VTH.
+* ---- missing-clock detector
 * Ramp A (time since CLK fell) is held at VDD while CLK is high, ramp B (time since CLK rose) while CLK is low;
-* each discharges through R_r into ~1.6 pF (an lvt nfet's gate, inverted over the whole VDD..VDD/2 swing) and is
+* each discharges through R_r into C, an lvt nfet's gate (inverted over the whole VDD..VDD/2 swing), and is
 * compared with VTH = VDD/2 from two equal resistors: t_d = R_r C ln 2 plus the comparator's delay, ratiometric
-* to VDD and free of the MOS thresholds. NT high pulls VTH to 0: no timeout during start-up.
+* to VDD and free of the MOS thresholds. res_high_po and the gate oxide do not track, so t_d spreads 1.57:1
+* over the corners and crossings: R_r and C are sized for the least, at ss, -40 C, res and cap low.
 
 xr_d1 VDD m_vth VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider top, ~2.9 MOhm: equal to xr_d2, so VTH = VDD/2 by ratio only
 xr_d2 m_vth VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider bottom, equal to xr_d1
-xmn_nt m_vth NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NT high: VTH pulled to 0 (beats 2.9 MOhm), no ramp can time out during start-up
-xmp_ra m_ra ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp A: held at VDD while CLK is high (ckb low), discharges from CLK's fall; min: ~30 ns to recharge 1.6 pF
-xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
-xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
-xmp_rb m_rb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp B: held at VDD while CLK is low (ck low), discharges from CLK's rise; min: ~30 ns to recharge 1.6 pF
-xr_rb m_rb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=2850 $ ramp resistor R_r: t_d = R_r C ln 2 + the comparator's delay, ~3 us
-xc_rb VSS m_rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ C ~1.6 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
+xmp_ra m_ra ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp A: held at VDD while CLK is high (ckb low), discharges from CLK's fall; min: ~45 ns to recharge 2.3 pF
+xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3600 $ ramp resistor R_r ~3.5 MOhm: t_d 4.56 us at the least, 5.7 us at tt
+xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=17 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ C ~2.3 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
+xmp_rb m_rb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp B: held at VDD while CLK is low (ck low), discharges from CLK's rise; min: ~45 ns to recharge 2.3 pF
+xr_rb m_rb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3600 $ ramp resistor R_r, as ramp A's
+xc_rb VSS m_rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=17 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ C ~2.3 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
 * comparator: lvt pfet pair (both ramps on one side, in parallel: the held ramp sits at VDD, off), nfet mirror;
 * m_o high (~the tail node) while both ramps are above VTH, low once one is below; tail ~0.4 uA from a diode on a resistor
 xmp_bd m_pb m_pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail bias diode, L=2 as the tail
@@ -231,8 +221,139 @@ xmp_ib m_d m_rb m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.2
 xmp_iv m_o m_vth m_ts VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VTH input, as the ramps'
 xmn_md m_d m_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode, L=2 for matching
 xmn_mo m_o m_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror output: pulls m_o low once a ramp is below VTH
-xmp_o1 HOLD m_o VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: m_o's ~1.3 V high still reads high
-xmn_o1 HOLD m_o VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: HOLD = not m_o, high while CLK is missing
-xmp_o2 HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: HOLDB, for the notch's clamp switch
-xmn_o2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min
+xmp_o1 m_ox m_o VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5: m_o's ~1.3 V high still reads high
+xmp_o3 hr NT m_ox VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NOR: hr = not m_o and not NT
+xmn_o1 hr m_o VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NOR: hr = not m_o and not NT
+xmn_o3 hr NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NOR: no timeout during start-up
+xmp_o4 hrb hr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the set gate
+xmn_o4 hrb hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the set gate
+* FF H: hr sets it at once; on CLK falling, D = C ? hr : H, so H clears only at a notch edge after hr has fallen
+xmn_h1 hr cq hd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
+xmp_h1 hr cq_b hd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
+xmn_h2 hq cq_b hd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
+xmp_h2 hq cq hd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
+* fh: master latch (transparent while f2 high)
+xmn_h3 hd f2 fh_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h3 hd f2b fh_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h4 fh_g1_x fh_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
+xmp_h5 fh_mb hr fh_g1_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
+xmn_h4 fh_mb fh_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
+xmn_h5 fh_mb hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
+xmp_h6 fh_mf fh_mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
+xmn_h6 fh_mf fh_mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
+xmn_h7 fh_mf f2b fh_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h7 fh_mf f2 fh_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+* fh: slave latch (transparent while f1 high)
+xmn_h8 fh_mb f1 fh_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h8 fh_mb f1b fh_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h9 hq fh_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
+xmp_h10 hq hrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
+xmn_h9 hq fh_s fh_g2_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
+xmn_h10 fh_g2_x hrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
+xmp_h11 fh_sf hq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
+xmn_h11 fh_sf hq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
+xmn_h12 fh_sf f1b fh_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+xmp_h12 fh_sf f1 fh_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+* HOLD and HOLDB: the notch's gates and the HOLD pin; low through start-up
+xmp_o5 HOLDB hq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND: HOLDB = not (H and not NT)
+xmp_o6 HOLDB ntb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND: H's power-up state is not seen during start-up
+xmn_o5 HOLDB hq ho_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND
+xmn_o6 ho_x ntb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND
+xmp_o2 HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ W 0.84/0.42: five notch gates and the pin
+xmn_o2 HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W 0.84/0.42: five notch gates and the pin
+* estimated wire loads: 0.23 fF/um, the drawn OTA's OUT net (84 fF along its 360 um row, `signoff extract
+* signoff/tunref_ota.toml tunref_ota`); ~10 um a local net (2 fF), ~20 um the clock and state nets that reach
+* every flip-flop (5 fF), ~90 um to the chopper, the OTA and the notch (20 fF), ~45 um to CLK, NT and HOLD (10 fF)
+cw_a1 a1 VSS 2f
+cw_ad1 ad1 VSS 2f
+cw_b1 b1 VSS 2f
+cw_bd1 bd1 VSS 2f
+cw_ck ck VSS 5f
+cw_ckb ckb VSS 5f
+cw_cq cq VSS 5f
+cw_cq_b cq_b VSS 5f
+cw_da1_c da1_c VSS 2f
+cw_db1_c db1_c VSS 2f
+cw_dp1_c dp1_c VSS 2f
+cw_dp2_c dp2_c VSS 2f
+cw_f1 f1 VSS 5f
+cw_f1b f1b VSS 5f
+cw_f1d f1d VSS 2f
+cw_f2 f2 VSS 5f
+cw_f2b f2b VSS 5f
+cw_f2d f2d VSS 2f
+cw_fc_m fc_m VSS 2f
+cw_fc_mb fc_mb VSS 2f
+cw_fc_mf fc_mf VSS 2f
+cw_fc_s fc_s VSS 2f
+cw_fc_sf fc_sf VSS 2f
+cw_fh_g1_x fh_g1_x VSS 2f
+cw_fh_g2_x fh_g2_x VSS 2f
+cw_fh_m fh_m VSS 2f
+cw_fh_mb fh_mb VSS 2f
+cw_fh_mf fh_mf VSS 2f
+cw_fh_s fh_s VSS 2f
+cw_fh_sf fh_sf VSS 2f
+cw_fn_m fn_m VSS 2f
+cw_fn_mb fn_mb VSS 2f
+cw_fn_mf fn_mf VSS 2f
+cw_fn_s fn_s VSS 2f
+cw_fn_sf fn_sf VSS 2f
+cw_ft_g1_x ft_g1_x VSS 2f
+cw_ft_g2_x ft_g2_x VSS 2f
+cw_ft_m ft_m VSS 2f
+cw_ft_mb ft_mb VSS 2f
+cw_ft_mf ft_mf VSS 2f
+cw_ft_s ft_s VSS 2f
+cw_ft_sf ft_sf VSS 2f
+cw_ga1_x ga1_x VSS 2f
+cw_gb1_x gb1_x VSS 2f
+cw_gf1_x gf1_x VSS 2f
+cw_gf2_x gf2_x VSS 2f
+cw_gna_x gna_x VSS 2f
+cw_gnb_x gnb_x VSS 2f
+cw_gp1_x gp1_x VSS 2f
+cw_gp2_x gp2_x VSS 2f
+cw_hd hd VSS 2f
+cw_ho_x ho_x VSS 2f
+cw_hq hq VSS 2f
+cw_hr hr VSS 2f
+cw_hrb hrb VSS 2f
+cw_m_d m_d VSS 2f
+cw_m_o m_o VSS 2f
+cw_m_ox m_ox VSS 2f
+cw_m_pb m_pb VSS 2f
+cw_m_ra m_ra VSS 2f
+cw_m_rb m_rb VSS 2f
+cw_m_ts m_ts VSS 2f
+cw_m_vth m_vth VSS 2f
+cw_nab0 nab0 VSS 2f
+cw_nbb0 nbb0 VSS 2f
+cw_nd nd VSS 2f
+cw_nq nq VSS 2f
+cw_nq_b nq_b VSS 2f
+cw_ntb ntb VSS 2f
+cw_p1 p1 VSS 2f
+cw_p1i p1i VSS 2f
+cw_p1j p1j VSS 2f
+cw_p2 p2 VSS 2f
+cw_p2i p2i VSS 2f
+cw_p2j p2j VSS 2f
+cw_pd1 pd1 VSS 2f
+cw_pd2 pd2 VSS 2f
+cw_td td VSS 2f
+cw_tq tq VSS 2f
+cw_tq_b tq_b VSS 2f
+cw_clk CLK VSS 10f
+cw_nt NT VSS 10f
+cw_ph1 PH1 VSS 20f
+cw_ph1b PH1B VSS 20f
+cw_ph2 PH2 VSS 20f
+cw_ph2b PH2B VSS 20f
+cw_na NA VSS 20f
+cw_nab NAB VSS 20f
+cw_nb NB VSS 20f
+cw_nbb NBB VSS 20f
+cw_hold HOLD VSS 10f
+cw_holdb HOLDB VSS 10f
 .ends tunref_clkgen
