@@ -1,4 +1,4 @@
-"""Figures of the noclk bench (benches/noclk.sp): the missing-clock hold (design review R3, R20).
+"""Figures of the noclk bench (benches/noclk.sp): the missing-clock hold (design review R3, R20, R24).
 
 Run by signoff after each run of the deck, in the project's root, with SIGNOFF_DIR the run's folder.
 Two copies, +10 mV (CLK stopped low) and -10 mV (CLK stopped high) inside the choppers; the deck gates both copies'
@@ -7,8 +7,8 @@ CLK off from T_STOP to T_BACK. For each copy:
   V_final  the mean of VREF over the last 2 whole chopping periods of the run;
   HOLD     the clock generator's hold flag: its edges after 150 us are printed (hold_us, back_us, miss_edges) to
            show the switch-overs, but the figures do not rest on them, so that a hold that never comes still gives
-           figures, and fails them. A HOLD rise while CLK runs (outside T_LAST..T_RET), or HOLD still high RELEASE
-           after CLK's return, is a failure: no figure, exit 1.
+           figures, and fails them. A HOLD rise while CLK runs (outside T_LAST..T_RET) once the supply ramp has
+           ended, or HOLD still high RELEASE after CLK's return, is a failure: no figure, exit 1.
 Figures (the larger of the two copies):
   dev_max_pct     largest |VREF(t) - V_pre| / V_pre, in %, over every time point from 180 us to the end (samples,
                   not period means: the chopping ripple is ~0.05 mV);
@@ -61,8 +61,9 @@ def copy_figures(w, name, vdd, tc):
         a, b = gaps[0]
         raise BenchFailure("copy %s: PH1 did not toggle from %.2f to %.2f us, with CLK running"
                            % (name, a * 1e6, b * 1e6))
-    # HOLD rises only while CLK is stopped, and has fallen again after CLK's return
-    hold_edges = _edges(t, miss, 0.5 * vdd, 0.0)
+    # HOLD rises only while CLK is stopped, and has fallen again after CLK's return; its level means nothing
+    # while the supply ramps (logic below ~0.9 V, before the start-up flag NT is up)
+    hold_edges = _edges(t, miss, 0.5 * vdd, env_float("t_ramp"))
     stray = [x for x, up in hold_edges if up and not T_LAST[name] < x <= T_RET[name]]
     if stray:
         raise BenchFailure("copy %s: HOLD rose at %.3f us, with CLK running" % (name, stray[0] * 1e6))
@@ -71,12 +72,11 @@ def copy_figures(w, name, vdd, tc):
     t_end = t[-1]
     v_final = window_mean(t, vref, t_end - 2 * tc, tc, 2)
     dev = max(abs(v - v_pre) for x, v in zip(t, vref) if x >= T_PRE0) / v_pre * 100
-    settle = 0.0
-    for a, b in ((T_BACK + SETTLE_AFTER, t_end),):
-        if b - a < tc:
-            raise BenchFailure("copy %s: settle window from %.1f us to %.1f us shorter than a period"
-                               % (name, a * 1e6, b * 1e6))
-        settle = max(settle, max(abs(v - v_final) for x, v in zip(t, vref) if a <= x <= b) / v_final * 100)
+    a = T_BACK + SETTLE_AFTER
+    if t_end - a < tc:
+        raise BenchFailure("copy %s: settle window from %.1f us to %.1f us shorter than a period"
+                           % (name, a * 1e6, t_end * 1e6))
+    settle = max(abs(v - v_final) for x, v in zip(t, vref) if x >= a) / v_final * 100
     rises = [x for x, up in fe if up]
     falls = [x for x, up in fe if not up]
     print("copy_%s_miss_edges = %d" % (name, len(fe)))

@@ -519,3 +519,66 @@ regenerated with it. Fix: the patch made again from the current notch (the same 
 it applies, and the patched copy's ripple bench read 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot
 against 0.5 mV (`signoff sim signoff/tunref.toml ripple --corner C` in a patched copy). Every fault's patch is
 now dry-run against the tree before a CI run.
+
+## The missing-clock hold against CLK's range (R24)
+
+**The detector fired while CLK ran.** The hold's delay t_d was an R·C of about 3 us against CLK's 2.5 us half
+period, and nothing bounded CLK's frequency or duty. The clkdet bench (below) with that detector read t_d 3.07 /
+3.34 / 2.87 us at tt / ss_cold / ff_hot but 2.47 us at ss, -40 C, 1.7 V with res and cap low, and 2.55 to 2.64 us
+at the other low-res crossings, so HOLD rose 7 to 24 times in 80 us of CLK at 180 and 220 kHz with 40% and 60%
+duty (`signoff sim /tmp/hclk_x/x.toml clkdet --corner C`, a scratch configuration of the bench with the crossings
+added, the deck's first version, before the change). Cause: res_high_po and the lvt gate oxide do not track, so t_d spreads 1.57:1 over the
+corners and crossings (2.47 to 3.86 us), and the design was centred on 200 kHz at 50% duty. Fix: CLK's accepted
+range is stated as 180 to 220 kHz at 40 to 60% duty (longest half 0.6 / 180 kHz = 3.33 us), and R_r and C are
+sized so that the least delay is at least 1.3 x 3.33 = 4.34 us: R_r from l = 2850 to 3600 um and C from a 14 x 14
+to a 17 x 17 um lvt gate (x 1.86). NT now gates HOLD itself (a NOR) instead of pulling the threshold to 0, since a
+ramp at 0 V against a threshold at 0 V left HOLD high through the supply ramp until CLK's first edge.
+
+**A longer delay integrates more of the stopped chop state.** With the hold as a level, the window that was
+running keeps integrating the OTA's chopped offset current in one state from CLK's last edge until HOLD, t_d less
+the 2.5 us half; the previous runs gave 0.34 to 0.71% of VREF at t_d ~3 us and 2.7 to 4.8% at 10 us, so 4.6 to
+7.2 us would miss the 1% row. Fix: the running window is discarded instead of resumed. HOLD now comes from a
+flip-flop H (as T: set at once by the detector, cleared only at a notch edge after the detector has fallen),
+NA and NB keep their state, and the notch opens only its OUT-side switches while HOLD is high and clamps IN, with
+the integrating Cs still on it, to VCL, a unity-gain buffer of OUT (lvt pfet pair, ~1.2 uA tail). So Ch holds VG,
+the integrating Cs is reset to a copy of VG, and at the notch edge after CLK's return it shares only that copy
+with Ch while the other Cs, which held VG, starts a whole window. What remains is VCL - VG: the OTA's held offset
+current through the buffer's ~60 kOhm output, about 27 mV (inferred from the restart step below, not probed), and (Cs / (Cs + Ch)) of it on VG at the restart, which
+the next window takes back. The clamp level follows VG at every corner (the old 0.4 VDD divider was 150 mV above
+VG at ss_cold and 116 mV below at ff_hot). 37 devices more in the two cells; idd at tt 28.77 uA (`signoff sim
+signoff/tunref.toml idd --corner tt`, against 27.76 uA in the CI run of commit db6e87d).
+
+**The noclk bench read a vector that no longer exists.** Since HOLD became a pin of the probe wiring, the deck's
+`v(xpos.hold)` is no node, and ngspice stopped at `wrdata` after the whole transient ("no such vector
+xpos.hold"): the bench gave no figure at any corner. Fix: the deck saves the pins `holdp` and `holdn`. The stop is
+now 60 us instead of 200 us (CLK back at 261 and 262.5 us, run to 380 us), with the settle window from 100 us
+after the return only; the hold's droop shows in dev_max_pct, which covers the stop. `tunref/noclkpost.py`
+refuses its figures when HOLD rises outside a copy's stop, or is still high 13 us after CLK's return. Its first
+run at ss_cold refused them: HOLD pulsed for 190 ns at 5.0 us, a CLK edge in the supply ramp (VDD 0.85 V), where
+H's power-up state passed to HOLD before the start-up flag NT was up to mask it. The check now starts at the end of
+the supply ramp (t_ramp), where HOLD means something; the pulse itself is not removed (no power-on reset here).
+
+Figures of this design (commit e77da5e and the next, schematic clock generator and notch; `signoff sim
+signoff/tunref.toml BENCH --corner C` unless said otherwise; the host was shared with other runs, so CPU times
+read high):
+
+| bench | corner | figures |
+|---|---|---|
+| clkdet | tt / ss_cold / ff_hot | delay_us 5.673 / 6.168 / 5.328, false_holds 0, ph1_missed 0 |
+| clkdet (scratch `/tmp/hclk_x/x.toml`) | ss -40 C 1.7 V res/cap low | delay_us 4.573, false_holds 0 |
+| same | ff 125 C 1.7 V res/cap low; high | 5.298; 7.163, false_holds 0 |
+| same | tt -40 C 1.8 V res/cap low | 4.711, false_holds 0 |
+| same | ff -40 C 1.7 V low; ss 125 C 1.7 V low | 4.891; 4.868, false_holds 0 |
+| noclk | tt | dev_max_pct 0.396, settle_dev_pct 0.0013 (hold 5.55 us after CLK's last edge; 736 s of analysis) |
+| noclk | ff_hot | dev_max_pct 0.520, settle_dev_pct 0.0013 (773 s of analysis) |
+| noclk | ss_cold | dev_max_pct 0.355, settle_dev_pct 0.0003 (post rerun on the run's waveform after the change below; 13 min of CPU) |
+| ripple | tt | vref_pp_mv 0.0058, residual_3sigma_uv 21.0 |
+| ripple | ff_hot | vref_pp_mv 0.0233, residual_3sigma_uv 10.3 |
+| idd | tt | idd_ua 28.77 |
+
+VREF holds within 0.03 mV through the stop at tt and ff_hot; the deviation is the step at the restart (+4.55 /
+-4.93 mV at tt, +4.19 / -6.41 mV at ff_hot for the +10 / -10 mV copies), gone to 0.7 mV one window later. HOLD
+falls 7.5 us (CLK stopped LOW) and 10.0 us (stopped HIGH) after CLK's first edge back, at the first notch edge
+(clkdet's release figures). The fault `missing_clock_hold_off` (the divider's top resistor at half length, VTH =
+2/3 VDD) gave delay_us 3.373 at tt against the row's 4.34, in a patched copy of the tree. In clkdet, with CLK's
+2 ns edges through 1 kOhm and Gear at trtol 7, no latch flipped: every CLK rise toggled PH1 at all nine corners.
