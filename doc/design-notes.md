@@ -571,8 +571,9 @@ read high):
 | same | ff -40 C 1.7 V low; ss 125 C 1.7 V low | 4.891; 4.868, false_holds 0 |
 | noclk | tt | dev_max_pct 0.396, settle_dev_pct 0.0013 (hold 5.55 us after CLK's last edge; 736 s of analysis) |
 | noclk | ff_hot | dev_max_pct 0.520, settle_dev_pct 0.0013 (773 s of analysis) |
-| noclk | ss_cold | dev_max_pct 0.355, settle_dev_pct 0.0003 (post rerun on the run's waveform after the change below; 13 min of CPU) |
-| ripple | tt | vref_pp_mv 0.0058, residual_3sigma_uv 21.0 |
+| noclk | ss_cold | dev_max_pct 0.355, settle_dev_pct 0.0003 (after the change below; the run before it gave the same from its waveform) |
+| ripple | tt | vref_pp_mv 0.0058, residual_3sigma_uv 21.0 (the previous cells in the same tree: 0.0219, 17.8) |
+| ripple | ss_cold | vref_pp_mv 0.0328, residual_3sigma_uv 20.6 (the previous cells in the same tree: 0.0129, 34.6) |
 | ripple | ff_hot | vref_pp_mv 0.0233, residual_3sigma_uv 10.3 |
 | idd | tt | idd_ua 28.77 |
 
@@ -582,3 +583,14 @@ falls 7.5 us (CLK stopped LOW) and 10.0 us (stopped HIGH) after CLK's first edge
 (clkdet's release figures). The fault `missing_clock_hold_off` (the divider's top resistor at half length, VTH =
 2/3 VDD) gave delay_us 3.373 at tt against the row's 4.34, in a patched copy of the tree. In clkdet, with CLK's
 2 ns edges through 1 kOhm and Gear at trtol 7, no latch flipped: every CLK rise toggled PH1 at all nine corners.
+
+**The chopper's start-up flip-flop flipped at a crossing (R16).** `ripple` at ss, -40 C, 1.7 V, res and cap low
+with a 40/60 CLK (the fixture's pulse at 40% duty in a scratch copy, 0.2 ns edges, the product's trtol 20) read
+50.4 mV peak to peak: HOLD stayed low, but T went from 0 to 1.59 V in one 3.1 ns time step across the CLK rise at
+223.0 us, with NT at 0 V, so NA and NB were both high until the next notch edge (230 us) and VREF moved +28.6 and
+-22 mV. The same deck at trtol 7 kept T low and read 0.0449 mV: the numeric latch flip of "What flipped the latch",
+in T's slave, not a circuit race. Not mended here: the fight-free latches stay pending. At the same crossing with
+CLK at 50%, trtol 20, `ripple` read 0.0437 mV and a residual of 157 uV; the cells before this change, with the
+detector made inert (ramp resistors x 10) so that HOLD could not fire, read 0.0074 mV and 127 uV there (scratch
+configuration `/tmp/hclk_x/xr.toml`), so the residual row's 60 uV is missed at this crossing by the loop as a whole,
+and not by the hold; with CLK at 40% and trtol 7 it read 61.3 uV.
