@@ -206,7 +206,7 @@ xmn82 NBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1
 xr_d1 VDD m_vth VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider top, ~2.9 MOhm: equal to xr_d2, so VTH = VDD/2 by ratio only
 xr_d2 m_vth VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3000 $ divider bottom, equal to xr_d1
 xmp_ra m_ra ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp A: held at VDD while CLK is high (ckb low), discharges from CLK's fall; min: ~45 ns to recharge 2.3 pF
-xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3600 $ ramp resistor R_r ~3.5 MOhm: t_d 4.56 us at the least, 5.7 us at tt
+xr_ra m_ra VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3600 $ ramp resistor R_r ~3.5 MOhm: t_d 4.57 us at the least, 5.67 us at tt
 xc_ra VSS m_ra VSS VSS sky130_fd_pr__nfet_01v8_lvt w=17 l=17 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ C ~2.3 pF as an lvt nfet gate (inverted from 0.4 V: over the whole ramp), chosen over MIM, which moves +-12% over the corners (design notes, second attempt)
 xmp_rb m_rb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp B: held at VDD while CLK is low (ck low), discharges from CLK's rise; min: ~45 ns to recharge 2.3 pF
 xr_rb m_rb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3600 $ ramp resistor R_r, as ramp A's
