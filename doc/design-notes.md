@@ -594,3 +594,15 @@ CLK at 50%, trtol 20, `ripple` read 0.0437 mV and a residual of 157 uV; the cell
 detector made inert (ramp resistors x 10) so that HOLD could not fire, read 0.0074 mV and 127 uV there (scratch
 configuration `/tmp/hclk_x/xr.toml`), so the residual row's 60 uV is missed at this crossing by the loop as a whole,
 and not by the hold; with CLK at 40% and trtol 7 it read 61.3 uV.
+
+**The hold flip-flop flipped numerically at a crossing.** `noclk` at ss, -40 C, 1.7 V, res and cap low (scratch
+configuration `/tmp/hclk_x/xn.toml`, trtol 7, two copies) gave no figure: HOLD rose at 137.501 and 157.501 us in
+both copies, each within one 1.2 ns time step after a CLK rise, and fell at the next notch edge, so each copy lost
+a window and VREF moved 4.2 mV. A one-copy deck of the same circuit to 162 us (its own time steps) kept H, hr and
+the comparator's output quiet throughout, with NT low from 37.1 us: the static H latch settled in its other state
+during a step, as T did in "The chopper's start-up flip-flop flipped at a crossing", and not on a detector event.
+At ff, 125 C, 1.7 V, res and cap high (the longest delay, 7.16 us) the same deck read dev_max_pct 0.535 and
+settle_dev_pct 0.0011. Not mended here. H needs no regeneration: it can be a capacitor node, set through a pfet
+while the detector's output is high and cleared through an nfet stack while CLK is low with C high (the first half
+of a window) and the detector low, or while NT is high; refreshed every window, it has no second state to settle
+in, and NT would also clear the 190 ns HOLD pulse of the supply ramp.
