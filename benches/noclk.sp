@@ -15,8 +15,11 @@ vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 * steady, so the gates make no CLK edge of their own except the -10 mV copy's falling edge at 261 us
 vgl gl 0 pwl(0 1 201u 1 201.001u 0 261u 0 261.001u 1)
 vgh gh 0 pwl(0 0 203.5u 0 203.501u 1 261u 1 261.001u 0)
-bclkl clkl 0 v=v(clk)*v(gl)
-bclkh clkh 0 v=max(v(clk),v(vdd)*v(gh))
+* gated at the bench clock's source (clks), each copy through its own 1 kOhm as the fixture's CLK
+bclkl clkls 0 v=v(clks)*v(gl)
+bclkh clkhs 0 v=max(v(clks),v(vdd)*v(gh))
+rclkl clkls clkl 1k
+rclkh clkhs clkh 1k
 xpos vdd 0 clkl t0 t1 t2 t3 t4 t5 vrefp holdp tunref_probe vos={vos3s}
 xneg vdd 0 clkh t0 t1 t2 t3 t4 t5 vrefn holdn tunref_probe vos={-vos3s}
 cloadp vrefp 0 {c_load}
