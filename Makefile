@@ -75,8 +75,9 @@ plots:
 # The crossings run costs about 40 transients (an hour of CPU on two cores): it is not part of make test. The table
 # names the commit it ran on; the target fails when signoff failed a row, after writing the table.
 CROSS_CONFIG := crossings/tunref_crossings.toml
+CROSS_JOBS ?= $(shell nproc)
 crossings: layout
-	@s=$$(date +%s); signoff run $(CROSS_CONFIG) --only spec -j 2; rc=$$?; \
+	@s=$$(date +%s); signoff run $(CROSS_CONFIG) --only spec -j $(CROSS_JOBS); rc=$$?; \
 	  echo "signoff run $(CROSS_CONFIG) wall time: $$(( $$(date +%s) - s )) s"; \
 	  run="run of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/crossings.md' || echo ' with uncommitted changes')"; \
 	  $(PYTHON) -m tunref.crosstable build/signoff/tunref_crossings --config $(CROSS_CONFIG) \
