@@ -10,9 +10,9 @@
 * Sizes: minimum (W 0.42, L 0.15) except the output drivers, the delays (two-phase gap ~5 ns, dead time
 * ~20 ns) and the weak latch keepers, to keep the switched capacitance and crowbar small: 0.12 uA at tt
 * unloaded, 0.17 uA with 320 fF of switch gates; 1.5 uA at ff, 125 C is subthreshold leakage.
-* Benches: CLK with 0.2 ns edges and Gear integration. With 2 ns edges, in some mismatch samples the first
-* time step inside a CLK edge (~0.7 ns) let ngspice settle a latch in its other state (nodes behind off gates
-* jumped in that one step), and C missed a toggle (design notes, "A latch flipped numerically").
+* Simulate at ngspice's default truncation-error tolerance (7) with Gear integration. At 20, a latch settled in
+* its other state within one time step at a CLK edge in about one run of twelve (C missed a toggle, T or H set
+* for a window): a numeric flip, not a race (design notes, "Numeric latch flips with the real clock source").
 * Missing clock (design review R3, R20, R24): a detector times CLK's halves and, when CLK has made no edge for
 * t_d, sets the flip-flop H. Its HOLD opens the notch's sharing switches and clamps the OTA's output, with the
 * integrating Cs, to VCL, the notch's buffered copy of VG: Ch holds VG and VREF, and the window that was running

@@ -184,5 +184,6 @@ missing-clock oscillator, R20's first choice (three designs tried and not taken,
 `missing-clock-attempt-3`), HOLD brought out to a pin, the fight-free latches (the latch flip is numeric), the VG
 window's margin, the CPU budget, and the five cells not drawn.
 
-The benches simulate with Gear integration, a truncation-error tolerance of 20 (7 in the `noclk` bench, whose hold
-starts and ends on the detector's internal edges) and 0.2 ns clock edges, without time-step guards (`doc/design-notes.md`, "What flipped the latch").
+The benches simulate with Gear integration at ngspice's default truncation-error tolerance (7), CLK through 1 kOhm
+with 2 ns edges and the trim pins through 10 kOhm, without time-step guards (`doc/design-notes.md`, "Numeric latch
+flips with the real clock source").

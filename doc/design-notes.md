@@ -738,3 +738,21 @@ settle_dev_pct 0.0011. Not mended here. H needs no regeneration: it can be a cap
 while the detector's output is high and cleared through an nfet stack while CLK is low with C high (the first half
 of a window) and the detector low, or while NT is high; refreshed every window, it has no second state to settle
 in, and NT would also clear the 190 ns HOLD pulse of the supply ramp.
+
+## Numeric latch flips with the real clock source (R16, R29)
+
+**Simulate at trtol 7, since at 20 the clock generator's static latches flip numerically.** With CLK through
+1 kOhm and 2 ns edges, `signoff sim signoff/tunref.toml offset --corner tt --samples 12` at trtol 20 missed one chop
+toggle in one of the twelve samples (sample 12 at 72.5 us, before the window), and the same deck at trtol 7 ran
+clean ("Benches: source impedance, wire loads and the crossings"). The edge is not the cause: with CLK from the
+kit's `sky130_fd_sc_hd__clkbuf_2` (fed by the same pulse, in a scratch copy with the kit's standard-cell netlist
+included) the same command missed one toggle in sample 1 (PH1 rises at 67.52 and then 82.52 us), and with the old
+0.2 ns ideal edges at ss, -40 C, 1.7 V, res and cap low, 40% duty, T was set in one 3.1 ns time step across a CLK
+rise (50.4 mV of ripple; clean at trtol 7; "The missing-clock hold against CLK's range"). Each case is a static
+latch that Newton settles on its other solution when one accepted step spans an internal edge, which a laxer
+truncation-error tolerance allows more often. So every configuration now runs Gear at trtol 7, ngspice's default:
+`ripple` at tt took 135.6 s of analysis against 71.6 s at trtol 20 (`signoff sim ... ripple --corner tt`, the two
+tolerances side by side on the tree of commit 4396e8c), and read 0.0205 mV and 14.8 uV against 0.0339 mV and 18.6 uV.
+trtol 7 is not a proof: the hold flip-flop H still set itself in one 1.2 ns step at trtol 7 in the two-copy
+`noclk` deck at ss, -40 C, 1.7 V, res and cap low. The cure in the circuit, state that has no second stable solution
+(H and T as refreshed charge nodes, C and N as fight-free latches), stays pending (`tunref-fight-free-latches`).
