@@ -1,7 +1,8 @@
 # TUNREF: the two commands of the README.
 #   make setup   installs what the tests and plots use (pytest, matplotlib) and checks that the tools are on this machine
 #   make test    the project's tests (pytest); the drawn cells (make layout); the pending list; the sign-off runs of
-#                the drawn cells' own configurations, then of the whole reference; then the CPU table per bench
+#                the drawn cells' own configurations, then of the whole reference and of the crossings kept in CI
+#                (signoff/tunref_cross.toml); then the CPU table per bench
 #   make layout  the drawn cells, by Magic from layout/*.tcl, into build/layout/ (nothing built is committed)
 #   make png     the layout pictures in doc/ (KLayout, layout/png.py)
 #   make logic   the control logic's bench alone; make flow: its ORFS flow alone
@@ -12,8 +13,10 @@ PYTHON ?= python3
 CONFIG := signoff/tunref.toml
 # the drawn cells' own configurations (kind analog): DRC, LVS and one row on each block alone
 CELL_CONFIGS := signoff/tunref_core.toml signoff/tunref_ota.toml signoff/tunref_chop.toml
+# the crossings where a row failed, kept in CI (make crossings runs them all, outside CI)
+CROSS_CI := signoff/tunref_cross.toml
 
-.PHONY: setup test pytest layout png pending signoff-cells signoff cputime logic flow datasheet plots crossings clean
+.PHONY: setup test pytest layout png pending signoff-cells signoff signoff-cross cputime logic flow datasheet plots crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check 'pytest>=7,<9' 'matplotlib>=3.7'
@@ -27,6 +30,7 @@ setup:
 test: pytest layout pending
 	@rc=0; $(MAKE) --no-print-directory signoff-cells || rc=1; \
 	  $(MAKE) --no-print-directory signoff || rc=1; \
+	  $(MAKE) --no-print-directory signoff-cross || rc=1; \
 	  $(MAKE) --no-print-directory cputime || rc=1; exit $$rc
 
 pytest:
@@ -47,6 +51,10 @@ signoff-cells:
 	@rc=0; for c in $(CELL_CONFIGS); do \
 	  s=$$(date +%s); signoff run $$c || rc=1; \
 	  echo "signoff run $$c wall time: $$(( $$(date +%s) - s )) s"; done; exit $$rc
+
+signoff-cross:
+	@s=$$(date +%s); signoff run $(CROSS_CI); rc=$$?; \
+	  echo "signoff run $(CROSS_CI) wall time: $$(( $$(date +%s) - s )) s"; exit $$rc
 
 signoff:
 	@s=$$(date +%s); signoff run $(CONFIG); rc=$$?; \
@@ -84,7 +92,7 @@ crossings: layout
 	    --run "$$run" --out doc/crossings.md || rc=1; exit $$rc
 
 cputime:
-	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS))
+	$(PYTHON) -m tunref.cputime build/signoff/tunref $(patsubst signoff/%.toml,build/signoff/%,$(CELL_CONFIGS) $(CROSS_CI))
 
 clean:
 	rm -rf build .pytest_cache
