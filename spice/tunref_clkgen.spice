@@ -3,10 +3,11 @@
 * toggles the notch state N (one swap a chopping period, each window exactly one full period).
 * PH1/PH2 (straight/crossed chopper) come from C, NA/NB (notch) from N, each pair through a cross-coupled
 * NOR non-overlap circuit with ~20 ns dead time; PH1B PH2B NAB NBB are the complements.
-* NT (asynchronous, from the start-up) sets the flip-flop T at once, and T forces NA = NB = 1 (all notch
+* NT (asynchronous, from the start-up) sets the state T at once, and T forces NA = NB = 1 (all notch
 * switches closed). T is cleared only at a notch edge (CLK falling with C high) after NT has fallen, so the
 * ping-pong resumes with a whole window. NT does not stop the chopper.
-* Every flip-flop is a static master-slave with feedback and toggles from any state, so no reset is needed.
+* C and N are static master-slave flip-flops that toggle from any state, so no reset is needed. T and H are
+* charge nodes, refreshed every window, with no second stable state for a time step to settle in.
 * Sizes: minimum (W 0.42, L 0.15) except the output drivers, the delays (two-phase gap ~5 ns, dead time
 * ~20 ns) and the weak latch keepers, to keep the switched capacitance and crowbar small: 0.12 uA at tt
 * unloaded, 0.17 uA with 320 fF of switch gates; 1.5 uA at ff, 125 C is subthreshold leakage.
@@ -14,7 +15,7 @@
 * its other state within one time step at a CLK edge in about one run of twelve (C missed a toggle, T or H set
 * for a window): a numeric flip, not a race (design notes, "Numeric latch flips with the real clock source").
 * Missing clock (design review R3, R20, R24): a detector times CLK's halves and, when CLK has made no edge for
-* t_d, sets the flip-flop H. Its HOLD opens the notch's sharing switches and clamps the OTA's output, with the
+* t_d, sets the state H. Its HOLD opens the notch's sharing switches and clamps the OTA's output, with the
 * integrating Cs, to VCL, the notch's buffered copy of VG: Ch holds VG and VREF, and the window that was running
 * is discarded, with the stopped chop state that it integrated before the hold. H clears only at a notch edge after
 * CLK is back, so the loop restarts on a whole window and never runs unchopped. The divider keeps its state.
@@ -95,35 +96,20 @@ xmn32 fn_sf f1b fn_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 xmp30 fn_sf f1 fn_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
 xmp31 nq_b nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the next-state logic
 xmn33 nq_b nq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the next-state logic
-* FF T: on CLK falling, D = C ? NT : T (samples NT only at notch edges); NT sets it at once
-xmn34 NT cq td VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: T follows NT only at notch edges
-xmp32 NT cq_b td VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: T follows NT only at notch edges
-xmn35 tq cq_b td VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: T follows NT only at notch edges
-xmp33 tq cq td VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: T follows NT only at notch edges
-* ft: master latch (transparent while f2 high)
-xmn36 td f2 ft_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp34 td f2b ft_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp35 ft_g1_x ft_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmp36 ft_mb NT ft_g1_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmn37 ft_mb ft_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmn38 ft_mb NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmp37 ft_mf ft_mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
-xmn39 ft_mf ft_mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
-xmn40 ft_mf f2b ft_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp38 ft_mf f2 ft_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-* ft: slave latch (transparent while f1 high)
-xmn41 ft_mb f1 ft_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp39 ft_mb f1b ft_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp40 tq ft_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmp41 tq ntb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmn42 tq ft_s ft_g2_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmn43 ft_g2_x ntb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmp42 ft_sf tq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
-xmn44 ft_sf tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
-xmn45 ft_sf f1b ft_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp43 ft_sf f1 ft_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp44 tq_b tq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the next-state logic
-xmn46 tq_b tq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the next-state logic
+* T as charge on tq, no feedback and so one solution only: pulled up while NT is high, pulled down in the
+* first half of the window (CLK low, C high) that follows a CLK-high half with NT low, so T clears at a notch edge
+* and the ping-pong resumes on a whole window. tk holds not NT from the CLK-high half as charge.
+* Leak: tq ~37 fF, under 0.2 nA at ff 125 C (scratch deck, one operating point), at most ~12 us high afloat: < 0.07 V
+xmp_tk1 tk_x NT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter: tk = not NT while CLK is high
+xmp_tk2 tk f2b tk_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: off leak 0.013 nA at ff 125 C (0.04 uA at L=0.15) keeps a low tk through CLK's low half
+xmn_tk2 tk f2 tk_y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter
+xmn_tk1 tk_y NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter
+xmp_ts tq ntb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set; L=1 for its off leak (0.013 nA at ff 125 C), still charges the node in tens of ns
+xmn_tc1 tq f1 t_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: CLK low
+xmn_tc2 t_s1 cq t_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: C high (first half of a window)
+xmn_tc3 t_s2 tk t_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: NT low before the notch edge
+xmn_tc4 t_s3 ntb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: NT still low, never against the set pfet
+xmn_tcap VSS tq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 MOS cap ~33 fF: holds the state as charge (leak argument above)
 * chopper non-overlap: p1 high with C (PH1, straight), p2 high with not C (PH2, crossed)
 xmp45 gp1_x cq_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
 xmp46 p1 pd2 gp1_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min size NOR, 200 kHz needs no drive
@@ -227,33 +213,22 @@ xmn_o1 hr m_o VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xmn_o3 hr NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NOR: no timeout during start-up
 xmp_o4 hrb hr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the set gate
 xmn_o4 hrb hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the set gate
-* FF H: hr sets it at once; on CLK falling, D = C ? hr : H, so H clears only at a notch edge after hr has fallen
-xmn_h1 hr cq hd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
-xmp_h1 hr cq_b hd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
-xmn_h2 hq cq_b hd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
-xmp_h2 hq cq hd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG mux: H follows hr only at notch edges
-* fh: master latch (transparent while f2 high)
-xmn_h3 hd f2 fh_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h3 hd f2b fh_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h4 fh_g1_x fh_m VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmp_h5 fh_mb hr fh_g1_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmn_h4 fh_mb fh_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmn_h5 fh_mb hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR: asynchronous set forces the master to 1
-xmp_h6 fh_mf fh_mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
-xmn_h6 fh_mf fh_mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins, static hold
-xmn_h7 fh_mf f2b fh_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h7 fh_mf f2 fh_m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-* fh: slave latch (transparent while f1 high)
-xmn_h8 fh_mb f1 fh_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h8 fh_mb f1b fh_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h9 hq fh_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmp_h10 hq hrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmn_h9 hq fh_s fh_g2_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmn_h10 fh_g2_x hrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND: asynchronous set forces the output to 1
-xmp_h11 fh_sf hq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
-xmn_h11 fh_sf hq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.6 weak keeper: the input TG always wins
-xmn_h12 fh_sf f1b fh_s VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
-xmp_h12 fh_sf f1 fh_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min TG: only latch nodes behind it
+* H as charge on hq, no feedback and so one solution only: pulled up while hr says CLK is missing, pulled
+* down in the first half of the window that follows a CLK-high half with hr low (a notch edge after CLK is back),
+* or while NT is high (no hold in start-up, nor from the supply ramp). hk holds not hr from the CLK-high half.
+* Leak: hq ~37 fF, under 0.3 nA at ff 125 C (scratch deck, one operating point), at most ~12 us high afloat: < 0.1 V;
+* low it floats at most a window and t_d, and its nfets' leak holds it low
+xmp_hk1 hk_x hr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter: hk = not hr while CLK is high
+xmp_hk2 hk f2b hk_x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=1: off leak 0.013 nA at ff 125 C (0.04 uA at L=0.15) keeps a low hk through CLK's low half
+xmn_hk2 hk f2 hk_y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter
+xmn_hk1 hk_y hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter
+xmp_hs hq hrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ set; L=1 for its off leak (0.013 nA at ff 125 C), still charges the node in tens of ns
+xmn_hc1 hq f1 h_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: CLK low
+xmn_hc2 h_s1 cq h_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: C high (first half of a window)
+xmn_hc3 h_s2 hk h_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: hr low before the notch edge
+xmn_hc4 h_s3 hrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: hr still low, never against the set pfet
+xmn_hn hq NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear while NT is high; L=1 for its off leak (0.05 nA at ff 125 C)
+xmn_hcap VSS hq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 MOS cap ~33 fF: holds the state as charge (leak argument above)
 * HOLD and HOLDB: the notch's gates and the HOLD pin; low through start-up
 xmp_o5 HOLDB hq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND: HOLDB = not (H and not NT)
 xmp_o6 HOLDB ntb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND: H's power-up state is not seen during start-up
@@ -287,25 +262,11 @@ cw_fc_mb fc_mb VSS 2f
 cw_fc_mf fc_mf VSS 2f
 cw_fc_s fc_s VSS 2f
 cw_fc_sf fc_sf VSS 2f
-cw_fh_g1_x fh_g1_x VSS 2f
-cw_fh_g2_x fh_g2_x VSS 2f
-cw_fh_m fh_m VSS 2f
-cw_fh_mb fh_mb VSS 2f
-cw_fh_mf fh_mf VSS 2f
-cw_fh_s fh_s VSS 2f
-cw_fh_sf fh_sf VSS 2f
 cw_fn_m fn_m VSS 2f
 cw_fn_mb fn_mb VSS 2f
 cw_fn_mf fn_mf VSS 2f
 cw_fn_s fn_s VSS 2f
 cw_fn_sf fn_sf VSS 2f
-cw_ft_g1_x ft_g1_x VSS 2f
-cw_ft_g2_x ft_g2_x VSS 2f
-cw_ft_m ft_m VSS 2f
-cw_ft_mb ft_mb VSS 2f
-cw_ft_mf ft_mf VSS 2f
-cw_ft_s ft_s VSS 2f
-cw_ft_sf ft_sf VSS 2f
 cw_ga1_x ga1_x VSS 2f
 cw_gb1_x gb1_x VSS 2f
 cw_gf1_x gf1_x VSS 2f
@@ -314,9 +275,14 @@ cw_gna_x gna_x VSS 2f
 cw_gnb_x gnb_x VSS 2f
 cw_gp1_x gp1_x VSS 2f
 cw_gp2_x gp2_x VSS 2f
-cw_hd hd VSS 2f
 cw_ho_x ho_x VSS 2f
 cw_hq hq VSS 2f
+cw_hk hk VSS 2f
+cw_hk_x hk_x VSS 2f
+cw_hk_y hk_y VSS 2f
+cw_h_s1 h_s1 VSS 2f
+cw_h_s2 h_s2 VSS 2f
+cw_h_s3 h_s3 VSS 2f
 cw_hr hr VSS 2f
 cw_hrb hrb VSS 2f
 cw_m_d m_d VSS 2f
@@ -341,9 +307,13 @@ cw_p2i p2i VSS 2f
 cw_p2j p2j VSS 2f
 cw_pd1 pd1 VSS 2f
 cw_pd2 pd2 VSS 2f
-cw_td td VSS 2f
 cw_tq tq VSS 2f
-cw_tq_b tq_b VSS 2f
+cw_tk tk VSS 2f
+cw_tk_x tk_x VSS 2f
+cw_tk_y tk_y VSS 2f
+cw_t_s1 t_s1 VSS 2f
+cw_t_s2 t_s2 VSS 2f
+cw_t_s3 t_s3 VSS 2f
 cw_clk CLK VSS 10f
 cw_nt NT VSS 10f
 cw_ph1 PH1 VSS 20f
