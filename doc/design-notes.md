@@ -756,3 +756,51 @@ tolerances side by side on the tree of commit 4396e8c), and read 0.0205 mV and 1
 trtol 7 is not a proof: the hold flip-flop H still set itself in one 1.2 ns step at trtol 7 in the two-copy
 `noclk` deck at ss, -40 C, 1.7 V, res and cap low. The cure in the circuit, state that has no second stable solution
 (H and T as refreshed charge nodes, C and N as fight-free latches), stays pending (`tunref-fight-free-latches`).
+
+## The hold and start-up states as charge (R16, R24)
+
+**A bistable state that only needs to remember one bit between two clock events can settle on its other solution
+in one time step; H and T now have no other solution.** The hold flip-flop H set itself twice within one 1.2 ns
+step after a CLK rise in the two-copy `noclk` deck at ss, -40 C, 1.7 V, res and cap low, at trtol 7 ("The hold
+flip-flop flipped numerically at a crossing"), and T did so at trtol 20 in `ripple` with a 40% CLK. Cause: both
+were static master-slave flip-flops with feedback, so a step that spans an edge lets Newton land on the other
+stable state. Fix: H and T are charge nodes (hq, tq) with a 4 um2 MOS cap, no feedback. H is pulled up through an
+L=1 pfet while the detector's hr is high, and down through a four-nfet stack during CLK low with C high (the first
+half of a window) when hr is low now and was low through the CLK-high half before it (hk, a clocked inverter of hr
+on f2, held as charge through CLK's low half), or through an nfet while NT is high. T likewise: up while NT is
+high, down in the same half window when NT is low now and was low in the CLK-high half before (tk). The sampled
+enable keeps the old timing: a CLK that comes back with a falling notch edge after a stop HIGH does not release H
+at once (hr falls about 0.1 us after that edge), but at the next notch edge, as the old flip-flop did; and NT
+falling inside the clearing half does not clear T part way through a window. Set and clear are never on together
+(hr against hrb, NT against ntb in the stacks). Leak (a scratch deck, one operating point at ff, 125 C, 1.9 V):
+an off pfet W 0.42 leaks 0.04 uA at L 0.15 and 0.013 nA at L 1, an off nfet 0.13 nA at L 0.15 and 0.05 nA at L 1,
+so every device that holds a floating node off is L=1 where it pulls against the state kept; a high hq or tq
+(~37 fF) loses under 0.1 V in the longest float, about 12 us from the detector's or NT's fall to the clearing notch
+edge, and a low one is kept low by its nfets' own leak. In clkdet at ff_hot (a scratch bench of the same deck that
+saves the internal nodes, `signoff sim /tmp/clk2_x/x.toml clkint --corner ff_hot`) hq floated high from 120.0 to
+129.6 us at 1.886 to 1.936 V and low at -0.031 to 0.030 V (clock coupling), and tq low at -0.033 to 0.026 V.
+30 devices replace 49; the wire-load estimates cover the new nets (2 fF each).
+
+Runs on commit 946fc67 (`signoff sim signoff/tunref.toml BENCH --corner C`; the crossing ss, -40 C, 1.7 V, res
+and cap low through a scratch configuration `/tmp/clk2_x/x.toml` that includes `signoff/tunref.toml` and adds that
+corner as `x_ss_cold_low`, `signoff sim /tmp/clk2_x/x.toml BENCH --corner x_ss_cold_low`); the host was shared:
+
+| bench | corner | figures | before (design notes above) |
+|---|---|---|---|
+| clkdet | tt | delay_us 5.6875, false_holds 0, ph1_missed 0, release low / high 7.504 / 10.004 us | 5.673 |
+| clkdet | ss_cold | delay_us 6.163, false_holds 0, ph1_missed 0, release 7.505 / 10.005 us | 6.168 |
+| clkdet | ff_hot | delay_us 5.3324, false_holds 0, ph1_missed 0, release 7.503 / 10.003 us | 5.328 |
+| clkdet | x_ss_cold_low | delay_us 4.5748, false_holds 0, ph1_missed 0, release 7.505 / 10.005 us | 4.573 |
+| noclk | tt | dev_max_pct 0.3959, settle_dev_pct 0.0008 (851 s wall) | 0.396, 0.0013 |
+| noclk | x_ss_cold_low | dev_max_pct 0.3891, settle_dev_pct 0.0019, HOLD only in each stop and in the supply ramp (868 s wall) | refused: H set twice while CLK ran |
+| startup | tt | t_settle_us 60.15 | 60.17 (the tree before, commit ef70bcf, same command) |
+| startup | ss_cold | t_settle_us 100.39 | 100.39 (commit ef70bcf, same command) |
+| ripple | tt | vref_pp_mv 0.014, residual_3sigma_uv 15.66 | 0.0205, 14.8 (commit 4396e8c) |
+| ripple `--at duty=0.4` | x_ss_cold_low | vref_pp_mv 0.0046, residual_3sigma_uv 65.076, HOLD low from the supply ramp on | 0.0249 mV, 64.759 uV (commit ef70bcf, same command) |
+
+The fault `missing_clock_hold_off` still applies with `patch -p1 -F0` (offset -14 lines) and gave delay_us 3.3781
+at tt against the row's 4.34 (missed) in a patched copy of the tree (`signoff sim signoff/tunref.toml clkdet
+--corner tt` in that copy). Open: the residual row's 60 uV is missed at this crossing with a 40% CLK by the loop as
+a whole, by the same amount on the tree before this change; HOLD still pulses for about
+0.1 us at 6.2 us in the supply ramp at ss, -40 C (in `noclk` and `ripple` at the crossing), where NT is evidently
+not yet high, so neither H's clear by NT nor HOLD's NAND with NT masks it; C and N are still static latches.
