@@ -215,7 +215,7 @@ xmp_o4 hrb hr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 xmn_o4 hrb hr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min, complement for the set gate
 * H as charge on hq, no feedback and so one solution only: pulled up while hr says CLK is missing, pulled
 * down in the first half of the window that follows a CLK-high half with hr low (a notch edge after CLK is back),
-* or while NT is high (no hold in start-up, nor from the supply ramp). hk holds not hr from the CLK-high half.
+* or while NT is high (no hold in start-up). hk holds not hr from the CLK-high half.
 * Leak: hq ~37 fF, under 0.3 nA at ff 125 C (scratch deck, one operating point), at most ~12 us high afloat: < 0.1 V;
 * low it floats at most a window and t_d, and its nfets' leak holds it low
 xmp_hk1 hk_x hr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clocked inverter: hk = not hr while CLK is high
