@@ -227,7 +227,7 @@ xmn_hc1 hq f1 h_s1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xmn_hc2 h_s1 cq h_s2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: C high (first half of a window)
 xmn_hc3 h_s2 hk h_s3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: hr low before the notch edge
 xmn_hc4 h_s3 hrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min clear stack: hr still low, never against the set pfet
-xmn_hn hq NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear while NT is high; L=1 for its off leak (0.05 nA at ff 125 C)
+xmn_hn hq NT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear while NT is high; L=1 for its off leak (0.03 nA at ff 125 C, 1.9 V)
 xmn_hcap VSS hq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 MOS cap ~33 fF: holds the state as charge (leak argument above)
 * HOLD and HOLDB: the notch's gates and the HOLD pin; low through start-up
 xmp_o5 HOLDB hq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min NAND: HOLDB = not (H and not NT)

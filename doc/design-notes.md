@@ -773,7 +773,8 @@ enable keeps the old timing: a CLK that comes back with a falling notch edge aft
 at once (hr falls about 0.1 us after that edge), but at the next notch edge, as the old flip-flop did; and NT
 falling inside the clearing half does not clear T part way through a window. Set and clear are never on together
 (hr against hrb, NT against ntb in the stacks). Leak (a scratch deck, one operating point at ff, 125 C, 1.9 V):
-an off pfet W 0.42 leaks 0.04 uA at L 0.15 and 0.013 nA at L 1, an off nfet 0.13 nA at L 0.15 and 0.05 nA at L 1,
+an off pfet W 0.42 leaks 0.04 uA at L 0.15 and 0.013 nA at L 1, an off nfet W 0.42 0.078 nA at L 0.15 and 0.027 nA
+at L 1 (drain at 1.9 V, source and body at 0; a second scratch deck on the kit's ff models at 125 C),
 so every device that holds a floating node off is L=1 where it pulls against the state kept; a high hq or tq
 (~37 fF) loses under 0.1 V in the longest float, about 12 us from the detector's or NT's fall to the clearing notch
 edge, and a low one is kept low by its nfets' own leak. In clkdet at ff_hot (a scratch bench of the same deck that
