@@ -237,15 +237,17 @@ simulated extracted (wiring capacitance) in every row.
 
 ## Limits of this release
 
-- **A missing clock holds the reference.** If CLK makes no edge for about 3 us (2.87 to 3.33 us over the
-  corners, against its 2.5 us half period), the clock generator's hold opens every notch switch: the hold
-  capacitor keeps VG and VREF, and the window that was running keeps its charge until CLK returns, then goes on
-  where it stopped. With CLK stopped for 200 us after start-up and +-10 mV (3 sigma) inside the choppers, VREF
-  stayed within 0.71% of its value before the stop and within 0.42% of its final value from 100 us after each
-  switch-over (the `noclk` bench; rows noclk_dev and noclk_settle, at most 1% and 0.5%; CI run of commit db6e87d,
-  design notes "The missing-clock hold"). While CLK is missing the chopper does not
-  turn and the loop does not correct VREF: a long pause leaves VREF to the hold capacitor's leakage (not
-  simulated beyond 200 us). HOLD is high during the hold; wire it to `tunref_ctrl`'s `losc`, so that READY falls.
+- **A missing clock holds the reference.** Feed CLK within 180 to 220 kHz at 40 to 60% duty. If CLK makes no
+  edge for longer than the detector's delay (at least 4.34 us, 1.3 times the longest half period of that range,
+  at every corner and crossing: row `hold_delay`), the clock generator raises HOLD: the hold capacitor keeps VG
+  and VREF, the window that was running is discarded, and the OTA's output is clamped to a buffered copy of VG.
+  HOLD falls at the first notch edge after CLK returns (7.5 us after CLK's first edge back when it stopped low,
+  10 us when it stopped high), so the loop restarts on a whole window and never runs unchopped. The `noclk` rows
+  (CLK stopped for 60 us with +-10 mV inside the choppers) hold VREF within 1% throughout and within 0.5% from
+  100 us after CLK returns; their figures are in the table above. While CLK is missing the loop does not correct
+  VREF, so a long pause leaves VREF to the hold capacitor's leakage (not simulated beyond 60 us). Wire HOLD to
+  `tunref_ctrl`'s `losc`, so that READY falls during a hold. During the supply ramp HOLD may pulse for about
+  0.1 us at ss, -40 C, before NT is up; READY is low then.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
   follower, the clock generator and the bias cell are simulated as schematics (the table says "part schematic").
 - **The control logic** is synthesised, placed and routed by ORFS (router DRC only); it is not simulated at gate
