@@ -805,3 +805,36 @@ at tt against the row's 4.34 (missed) in a patched copy of the tree (`signoff si
 a whole, by the same amount on the tree before this change; HOLD still pulses for about
 0.1 us at 6.2 us in the supply ramp at ss, -40 C (in `noclk` and `ripple` at the crossing), where NT is evidently
 not yet high, so neither H's clear by NT nor HOLD's NAND with NT masks it; C and N are still static latches.
+
+## The residual of a 3-sigma offset at the res and cap low crossings (R29)
+
+**Keep the OTA's output swing inside its current-source range at every crossing.** With 10 mV inside the choppers
+the OTA's output OTO, the integrating Cs's node, ramps at gm Vos / Cs (0.083 V/us at ss, -40 C, 1.7 V and at ff,
+125 C, 1.7 V, res and cap low) from VG at the window's start, and so swings about 0.42 V peak to peak, split
+around VG by CLK's duty (the window starts duty x 5 us after a chopper edge). At ss -40 C the OTA stays linear
+within about 6% only down to 0.46 V, 50 mV below VG (0.51 V): at 60% duty OTO reached 0.303 V, the nfet cascode left
+saturation (16 mV across it), the sink fell to 63% and took about 2 us to recover. At ff 125 C 1.7 V the edge is
+at the top, about 1.05 V, 165 mV above VG, where the pfet cascode leaves saturation. The lost charge is made up by
+a DC input error: residual_3sigma 352 uV at ss -40 C with 60% duty, 78.5 uV at ff 125 C 1.7 V with 40% duty. The
+error is even-order (-352 uV with +10 mV, -77 uV with -10 mV at that crossing and duty). res and cap low make the
+swing 1.32 times the nominal one (res_high_po 277 against 325 ohm/sq, MIM 1.78 against 2.0 fF/um2), and the sign-off
+corners do not show it: ss_cold has res and cap high, and ff_hot runs at 1.9 V. Ruled out by one-factor runs on
+scratch copies of commit ef70bcf (`signoff sim crossings/tunref_crossings.toml ripple --corner C --at duty=D` and
+scratch configurations beside it): numerics (trtol 3: 357.4 uV against 352.2), the post script's window (the four
+period means agree within 0.5 uV), and injection into unequal source impedances at SA and SB (an ideal 10 kOhm in
+series with SA moved the residual with no offset from 36.0 to 36.2 uV). A second, duty-free part of about 36 uV
+remains with no offset at all at ss -40 C 1.7 V res and cap low (33.0 uV with the schematic OTA and chopper; the
+offset bench reads 36.0 uV there): OTO steps about 1 mV (about 2.7 fC into Cs) within 0.4 us of each chopper edge
+while the OTA's mirror chopper nodes ring; its source is not isolated.
+
+A first attempt, not taken into the product: Cs1 and Cs2 from 3 to 6 pF and Ch from 15 to 18 pF (MIM 15,000 um2 of
+the 30,000 budget) halve the swing. On a scratch copy: 43.3 uV at ss -40 C 60% duty (36.0 of it the duty-free
+part), 31.5 uV at 40%, 1.5 uV at ff 125 C 1.7 V 40% and 8.7 uV at 60%; start-up at ss -40 C 77.6 us against 70.1;
+phase margin 88.96 deg, the slow root of the sampled loop 0.527 against 0.365 at that crossing, and by the loop model
+0.73 against 0.62 at ff_hot_hi. Not run with it: tt -40 C (60.8 uV today at 60% duty), the nominal corners, the
+mismatch samples and the trim search, whose readings need the loop to settle within 0.1 mV between two windows, so a
+slower loop must be checked there first. The margin is thin while the duty-free 36 uV stays; the other way is to
+move VG further from the OTA's lower edge at ss_cold (50 mV there against the 100 mV that design review R14 asks,
+`tunref-vg-window`). In those runs the chopper still missed a toggle at trtol 7 three times (ff 125 C 1.7 V 60% at
+132.5 us, ss -40 C 50% at 72.5 us, tt -40 C 50% at 82.5 us, each before the window; the divider's latches,
+`tunref-fight-free-latches`).
