@@ -148,16 +148,18 @@ While designing, one bench at one corner: `signoff sim signoff/tunref.toml BENCH
 |---|---|
 | `spice/` | the eight leaf cells and the top level, hand-written SPICE, the reason for each size beside the device |
 | `layout/` | Magic Tcl scripts that draw the core, the OTA and the input chopper from the kit's generators; `png.py`, their pictures (KLayout) |
-| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `startup_vos`, `noclk`, `load`, `loop`, `step`, `noise`; for the reviews `ladder`, `vgwin`, `bow`, `tilt`, `resnoise`; `core_ideal`, `ota_ac`, `chop_inj` for the drawn cells alone) |
+| `benches/` | plain ngspice decks, one a bench (`idd`, `offset`, `ripple`, `line`, `startup`, `startup_vos`, `noclk`, `load`, `loop`, `step`, `noise`, `clkdet` (the clock generator alone); for the reviews `ladder`, `vgwin`, `bow`, `tilt`, `resnoise`; `core_ideal`, `ota_ac`, `chop_inj` for the drawn cells alone) |
 | `tunref/trim.py` | the trim search and the `trim` command bench (warm-started readings, review R15) |
 | `tunref/model.py`, `tunref/modelbench.py` | the model of errors (VREF(T) of the core from its equations, an error budget per source) and the `model` command bench that takes its parameters from block runs and compares it with the transistors (review R23) |
-| `tunref/benchpost.py`, `tunref/loadpost.py`, `tunref/noclkpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots |
+| `tunref/benchpost.py`, `tunref/loadpost.py`, `tunref/noclkpost.py`, `tunref/clkdetpost.py`, `tunref/measure.py`, `tunref/zloop.py` | the benches' post scripts: figures from waveforms, the sampled-loop roots, the check that HOLD stays low while CLK runs |
 | `rtl/tunref_ctrl.sv`, `rtl/tunref_ctrl_tb.sv` | the control logic (trim word through a serial port, loaded on notch edges; ready flag) and its self-checking Icarus bench |
 | `flow/` | the control logic's ORFS flow on sky130hd (config.mk, constraint.sdc) |
 | `tunref/logicbench.py`, `tunref/flowbench.py` | the `logic` and `flow` command benches: lint and bench, and the flow's slack and DRC figures |
 | `tunref/cputime.py` | the CPU table per bench, from the sign-off runs' logs |
 | `tunref/datasheet.py`, `doc/plots.py` | the electrical table from a signoff run (`make datasheet`), the datasheet's curves (`make plots`) |
 | `signoff/tunref.toml` | cells, benches, the project's own rows and faults; it includes `signoff/tunref.limits.toml`, an equal copy of the locked limits |
+| `signoff/tunref_cross.toml` | the crossings where a row failed, kept in CI: `ripple` over CLK's duty range at ss, -40 C, 1.7 V, res and cap low, and the residual rows that miss there (pending) |
+| `crossings/tunref_crossings.toml`, `tunref/crosstable.py`, `doc/crossings.md` | `make crossings`: each block's short bench at five crossings of process, supply, temperature and passives, outside CI, and the generated table of its last run |
 | `signoff/tunref_core.toml`, `tunref_ota.toml`, `tunref_chop.toml` | each drawn cell alone (kind analog): DRC, LVS, extraction, one row at three corners |
 | `signoff/pending` | every figure not yet met and every part not yet built, with its reason |
 | `tests/` | pytest of the trim search, the model, the CPU table and the table writer (`tests/cases/`), planted faults (`tests/faults/`) |
@@ -176,13 +178,19 @@ specification, rows of the project's own (the R10 residual, start-up with the of
 control logic's bench, slack and DRC); the model of errors with its bench against the transistors; the control
 logic in SystemVerilog with its self-checking bench and its ORFS flow; the datasheet; benches for the design
 reviews (`ladder`, `vgwin`, `bow`, `tilt`, `resnoise`, which `signoff run` does not run as no row uses them);
-five planted faults; a CPU table per bench; the missing-clock hold (design review R20's second choice: when CLK has
-made no edge for ~3 us every notch switch opens and the loop is held until CLK returns; the `noclk` bench and its
-rows `noclk_dev` and `noclk_settle` at every corner, met in the CI run of commit db6e87d at 0.71% and
-0.42% at worst against 1% and 0.5%, design notes "The missing-clock hold"). Open, in `signoff/pending`: the
-missing-clock oscillator, R20's first choice (three designs tried and not taken, the third kept on branch
-`missing-clock-attempt-3`), HOLD brought out to a pin, the fight-free latches (the latch flip is numeric), the VG
-window's margin, the CPU budget, and the five cells not drawn.
+five planted faults; a CPU table per bench; the missing-clock hold (design review R20's second choice, R24): CLK
+is accepted from 180 to 220 kHz at 40 to 60% duty, and when it has made no edge for at least 4.34 us at every
+corner and crossing (the `clkdet` bench, rows `hold_delay` and `false_holds`) the clock generator raises HOLD,
+a pin of `tunref` for the control logic's LOSC: the window that was running is discarded, VG is held, and the
+loop restarts on a whole window at the first notch edge after CLK returns (the `noclk` rows at every corner). The
+trim tree's bodies sit on a well node held at the taps' middle, so its leakage no longer rests on the kit's
+junction ratio (R27). Benches drive CLK and the trim pins through a source impedance, the schematic cells carry
+estimated wire loads, and `make crossings` runs each block's short bench at five crossings (R29, doc/crossings.md);
+the failing cases stay in CI in `signoff/tunref_cross.toml`. Open, in `signoff/pending`: the missing-clock
+oscillator, R20's first choice (three designs tried and not taken, the third kept on branch
+`missing-clock-attempt-3`), the divider's fight-free latches (the flips are numeric; every configuration runs at
+trtol 7), the VG window's margin, the residual of a 3-sigma offset at three res and cap low crossings (cause found,
+one attempt recorded), the CPU budget, and the five cells not drawn.
 
 The benches simulate with Gear integration at ngspice's default truncation-error tolerance (7), CLK through 1 kOhm
 with 2 ns edges and the trim pins through 10 kOhm, without time-step guards (`doc/design-notes.md`, "Numeric latch
