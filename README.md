@@ -15,7 +15,7 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 ```
  CLK 200 kHz -> [clkgen] -> PH1 PH1B PH2 PH2B (100 kHz chop)   NA NAB NB NBB (notch swap on CLK falling edges)
                    ^ NT (all notch switches closed during start-up; the chopper keeps running)
-                   HOLD, HOLDB -> notch (CLK missing for ~3 us: every notch switch open, OTO clamped; loop held)
+                   HOLD, HOLDB -> notch and the HOLD pin (CLK missing for 4.34 us or more: sharing switches open, window discarded onto a copy of VG; loop held)
  VDD -> [bias + start-up] -> IBN, IBP, NT; kicks VG while VREF is low
                                 SA -> [chop] -> [OTA, output and mirror choppers] -> OTO -> [notch: Cs1, Cs2 -> Ch] -> VG
                                 SB ------^                                                                            |
