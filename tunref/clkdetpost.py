@@ -15,7 +15,7 @@ Figures:
 import os
 import sys
 
-from tunref.measure import BenchFailure, env_float, read_wrdata
+from tunref.measure import BenchFailure, bracket, env_float, read_wrdata
 
 STOP_GAP = 6e-6      # longer than CLK's longest accepted half period (3.33 us), shorter than the deck's stops
 HOLD_BACK = 13e-6    # HOLD falls at the first notch edge after CLK's return: within 2.5 CLK periods
@@ -34,13 +34,7 @@ def crossings(t, v, level):
 
 def level_at(t, v, x):
     """v at the last time point not after x."""
-    lo, hi = 0, len(t) - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if t[mid] <= x:
-            lo = mid
-        else:
-            hi = mid
+    lo, hi = bracket(t, x)
     return v[hi] if t[hi] <= x else v[lo]
 
 

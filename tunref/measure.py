@@ -53,10 +53,9 @@ def _cumulative(t, v):
     return acc
 
 
-def _interp(t, y, x):
-    """Linear interpolation of y(t) at x; t ascending."""
-    if x < t[0] or x > t[-1]:
-        raise BenchFailure("window edge %.3e s outside the simulated time %.3e..%.3e s" % (x, t[0], t[-1]))
+def bracket(t, x):
+    """Indices (lo, hi) of the two time points around x by bisection: t[lo] <= x, and hi = lo + 1 unless x lies
+    past the last point; t ascending."""
     lo, hi = 0, len(t) - 1
     while hi - lo > 1:
         mid = (lo + hi) // 2
@@ -64,6 +63,14 @@ def _interp(t, y, x):
             lo = mid
         else:
             hi = mid
+    return lo, hi
+
+
+def _interp(t, y, x):
+    """Linear interpolation of y(t) at x; t ascending."""
+    if x < t[0] or x > t[-1]:
+        raise BenchFailure("window edge %.3e s outside the simulated time %.3e..%.3e s" % (x, t[0], t[-1]))
+    lo, hi = bracket(t, x)
     if t[hi] == t[lo]:
         return y[lo]
     return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo])
@@ -77,13 +84,7 @@ def _integral_at(t, v):
     def at(x):
         if x < t[0] or x > t[-1]:
             raise BenchFailure("window edge %.3e s outside the simulated time %.3e..%.3e s" % (x, t[0], t[-1]))
-        lo, hi = 0, len(t) - 1
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if t[mid] <= x:
-                lo = mid
-            else:
-                hi = mid
+        lo, hi = bracket(t, x)
         vx = _interp(t, v, x)
         return acc[lo] + 0.5 * (v[lo] + vx) * (x - t[lo])
 
