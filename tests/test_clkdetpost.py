@@ -70,14 +70,24 @@ def test_the_lower_delay_in_the_other_order(tmp_path, monkeypatch, capsys):
     assert "delay_us = 4.5000" in out
 
 
-def test_a_hold_while_clk_runs_refuses_the_delay(tmp_path, monkeypatch, capsys):
+def test_a_hold_while_clk_runs_is_counted_and_the_delay_still_measured(tmp_path, monkeypatch, capsys):
     times, clk, ph1, hold = waveforms([12, 12.6, 25, 34.5, 53, 64])
     assert clkdetpost.figures(times, clk, ph1, hold, VDD)["false_holds"] == 1
     _write(tmp_path, times, clk, ph1, hold)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert clkdetpost.main() == 0
+    out = capsys.readouterr().out
+    assert "false_holds = 1" in out and "delay_us = 5.0000" in out
+
+
+def test_a_stuck_chopper_voids_the_bench(tmp_path, monkeypatch, capsys):
+    times, clk, ph1, hold = waveforms([25, 34.5, 53, 64], ph1_stuck=True)
+    _write(tmp_path, times, clk, ph1, hold)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert clkdetpost.main() == 1
-    assert "delay_us" not in capsys.readouterr().out.replace("FAILED: no delay_us", "")
+    assert "delay_us =" not in capsys.readouterr().out
 
 
 def test_a_hold_that_never_falls_is_a_false_hold():

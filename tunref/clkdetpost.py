@@ -91,9 +91,10 @@ def main():
         print("FAILED: HOLD did not rise while CLK was stopped %s"
               % " and ".join(n for n in ("LOW", "HIGH") if f["delay_" + n.lower()] is None))
         return 1
-    if f["false_holds"] or f["ph1_missed"]:
-        print("FAILED: no delay_us: HOLD rose %d times while CLK ran, %d CLK rises left PH1 unchanged"
-              % (f["false_holds"], f["ph1_missed"]))
+    # A detector that fires while CLK runs still has its delay measured at the two stops: the false_holds row
+    # fails it, and a short delay fails hold_delay too. A chopper that missed a toggle voids the bench.
+    if f["ph1_missed"]:
+        print("FAILED: no delay_us: %d CLK rises left PH1 unchanged" % f["ph1_missed"])
         return 1
     print("delay_us = %.4f" % (min(f["delay_low"], f["delay_high"]) * 1e6))
     return 0

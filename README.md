@@ -53,7 +53,7 @@ so nothing there fails a row). That run predates the missing-clock hold and its 
 [doc/datasheet.md](doc/datasheet.md), has the same table with the model's error budget and the curves.
 
 <!-- electrical-table: begin -->
-Written by `make datasheet` (tunref/datasheet.py) from the CI run of commit 5c326bf: its `spec/values.csv`,
+Written by `make datasheet` (tunref/datasheet.py) from the clean-clone .ci/run of commit ea9a73f: its `spec/values.csv`,
 and for a row over mismatch samples its bench's figures at the nominal corners from the same run's logs.
 Typ is the tt corner; Min and Max run over the three corners (tt 1.8 V 27 C, ss_cold 1.7 V -40 C, ff_hot
 1.9 V 125 C) and the mismatch samples at tt. In every analog row five of the eight cells are schematics
@@ -63,20 +63,24 @@ nothing.
 
 | parameter | conditions | min | typ | max | unit | limit | status |
 |---|---|---|---|---|---|---|---|
-| trimmed inaccuracy | tt, ss_cold, ff_hot; 20 samples at tt | 0.202 | 0.2496 | 0.3214 | % | at most 0.5 | met |
-| residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 0.609 | - | 41.85 | uV | at most 60 | met |
-| chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.0163 | 0.0357 | 0.0532 | mV | at most 0.5 | met |
-| \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0055 | 0.0115 | 0.0327 | mV | at most 1 | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.08 | 50.11 | 65.15 | us | at most 200 | met |
-| loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.05 | 88.34 | 88.69 | deg | at least 55 | met |
-| overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0.019 | 0.019 | 0.217 | % | at most 10 | met |
-| supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 25.92 | 25.92 | 25.92 | uA | at most 60 | met |
-| largest \|Vref_model(T) - Vref_transistors(T)\| on trimmed Vref from -40 to 125 C | tt | 0.1199 | 0.1199 | 0.1199 | mV | at most 1 | met |
-| output noise at 1 kHz, an estimate | tt, ss_cold, ff_hot; part schematic | 1.325 | 1.325 | 1.538 | uV/rtHz | at most 1 | missed (stretch) |
-| trimmed box-method drift, (max - min) / (1.25 V x 165 C), -40 to 125 C | tt, ss_cold, ff_hot | 22.88 | 26.29 | 27.89 | ppm/C | at most 20 | missed (stretch) |
-| residual of a 10 mV (3-sigma) offset inside the choppers, \|mean(SA - SB)\| over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 2.584 | 2.584 | 30.09 | uV | at most 60 | met |
-| start-up time as the startup row, with +-10 mV (3-sigma) inside the choppers | tt, ss_cold, ff_hot; part schematic | 40.1 | 50.07 | 75.07 | us | at most 200 | met |
-| largest DC load from VREF to ground with VREF within 0.1% of its no-load value, frozen loop, the lower of the two chopper states | tt, ss_cold, ff_hot; part schematic | 3.536 | 5.867 | 9.749 | uA | at least 3 | met |
+| trimmed inaccuracy | tt, ss_cold, ff_hot; 20 samples at tt | 0.2054 | 0.2444 | 0.3071 | % | at most 0.5 | met |
+| residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 1.307 | - | 40.72 | uV | at most 60 | met |
+| chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.014 | 0.014 | 0.0417 | mV | at most 0.5 | met |
+| \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0386 | 0.0445 | 0.1237 | mV | at most 1 | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.14 | 60.15 | 100.4 | us | at most 200 | met |
+| loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.43 | 88.64 | 88.87 | deg | at least 55 | met |
+| overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0 | 0.008 | 0.161 | % | at most 10 | met |
+| supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 32.08 | 32.08 | 32.08 | uA | at most 60 | met |
+| largest \|Vref_model(T) - Vref_transistors(T)\| on trimmed Vref from -40 to 125 C | tt | 0.13 | 0.13 | 0.13 | mV | at most 1 | met |
+| output noise at 1 kHz, an estimate | tt, ss_cold, ff_hot; part schematic | 1.325 | 1.325 | 1.539 | uV/rtHz | at most 1 | missed (stretch) |
+| trimmed box-method drift, (max - min) / (1.25 V x 165 C), -40 to 125 C | tt, ss_cold, ff_hot | 24.79 | 26.27 | 27.86 | ppm/C | at most 20 | missed (stretch) |
+| residual of a 10 mV (3-sigma) offset inside the choppers, \|mean(SA - SB)\| over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 8.348 | 15.66 | 22.44 | uV | at most 60 | met |
+| start-up time as the startup row, with +-10 mV (3-sigma) inside the choppers | tt, ss_cold, ff_hot; part schematic | 60.2 | 60.2 | 175.2 | us | at most 200 | met |
+| largest \|VREF - VREF before the stop\| / VREF while CLK stops for 60 us and returns, +-10 mV inside the choppers | tt, ss_cold, ff_hot; part schematic | 0.353 | 0.3959 | 0.5172 | % | at most 1 | met |
+| largest \|VREF - its final value\| / VREF from 100 us after CLK returns, +-10 mV inside the choppers | tt, ss_cold, ff_hot; part schematic | 0.0004 | 0.0008 | 0.0019 | % | at most 0.5 | met |
+| delay from CLK's last edge to HOLD's rise, the lower of CLK stopped LOW and stopped HIGH, the clock generator loaded by the chopper, the OTA and the notch | tt, ss_cold, ff_hot; part schematic | 5.332 | 5.688 | 6.163 | us | at least 4.34 | met |
+| HOLD rises while CLK runs at 180 and 220 kHz with 40% and 60% duty, and HOLD still high 13 us after CLK returns | tt, ss_cold, ff_hot; part schematic | 0 | 0 | 0 | holds | at most 0 | met |
+| largest DC load from VREF to ground with VREF within 0.1% of its no-load value, frozen loop, the lower of the two chopper states | tt, ss_cold, ff_hot; part schematic | 3.536 | 5.866 | 9.749 | uA | at least 3 | met |
 | failed checks of the control logic's self-checking bench (write in reset, write while NT high, CLK lost and regained, normal write) and its Verilator lint | tt | 0 | 0 | 0 | checks | at most 0 | met |
 | worst setup slack of the control logic after routing, over sky130hd's ss 1.60 V -40 C and ff 1.95 V -40 C (CLK constrained at 1 MHz, SCK at 2 MHz) | tt | 98.19 | 98.19 | 98.19 | ns | at least 0 | met |
 | worst hold slack of the control logic after routing, over sky130hd's slow and fast corners | tt | 0.133 | 0.133 | 0.133 | ns | at least 0 | met |
