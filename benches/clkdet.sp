@@ -46,5 +46,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata clkdet.dat v(clk) v(ph1) v(na) v(nb) v(hold)
+* ngspice CPU time of the analyses, for the CPU table of make test (tunref/cputime.py)
+rusage time
 .endc
 .end
