@@ -39,18 +39,16 @@ What is not built or not met is listed in `signoff/pending` (see Status).
 
 ## Results
 
-**The CI run of commit db6e87d** (the missing-clock hold; `.ci/run` on a clean clone, 8 cores, empty HOME) read every row met, `spec 18 of 18 items passed after 1838 s`, the `noclk` rows at dev_max_pct 0.335 / 0.430 / 0.710% and settle_dev_pct 0.0033 / 0.415 / 0.0034% at tt / ss_cold / ff_hot (rows 1% and 0.5%), and the new fault `missing_clock_hold_off` caught (2.69 to 4.77%); but it ended `SIGNOFF FAIL` on the faults check: the patch of `notch_switches_closed` no longer applied to the notch, whose ports and clamp had changed (`faults 4 of 5 items passed`). The patch is regenerated in the next commit, which applies cleanly and whose fault was checked alone (the patched copy's ripple bench: 42.3 / 30.7 / 54.5 mV peak to peak at tt / ss_cold / ff_hot against 0.5 mV, caught); a whole clean-clone CI of that commit was not run in this session. `make test` took 232 CPU-minutes (user 229.7, system 2.9) and 3286 s of wall time: the `noclk` bench 33.3 and its fault 23.3 CPU-minutes of ngspice analysis, the trim 68.3 on a busier host. The tables below are still those of the CI run of commit 5c326bf.
-
-From the CI run of commit 5c326bf (`.ci/run`, so `make test`, on a clean clone on this 8-core machine, empty
-HOME): **`signoff run signoff/tunref.toml` ended `SIGNOFF PASS`**, every row of the specification and of the
-project's own met (spec 16 of 16 items passed after 1160 s; faults 4 of 4 caught after 158 s; lock passed), and
-the drawn cells' own configurations (`signoff/tunref_core.toml`, `tunref_ota.toml`, `tunref_chop.toml`) each
-ended `SIGNOFF PASS`: DRC (the kit's KLayout deck and Magic's rules) and LVS clean, their rows met at three
-corners. The core, the OTA and the input chopper are simulated drawn and extracted (wiring capacitance); the trim
-cell, notch, follower, clock generator and bias cell as schematics. The stretch rows `noise` (an estimate) and
-`drift` gate nothing and are missed. The parts still not built are in `signoff/pending` (keys without a colon,
-so nothing there fails a row). That run predates the missing-clock hold and its `noclk` rows (see Status). The datasheet,
-[doc/datasheet.md](doc/datasheet.md), has the same table with the model's error budget and the curves.
+**The clean-clone `.ci/run` of commit ea9a73f** (8 cores, empty HOME, with a `make crossings` run on 3 of the
+cores beside it for most of the time) read every row of `signoff/tunref.toml` met: `spec 20 of 20 items passed
+after 4499 s`, on the drawn core, OTA and input chopper extracted and the other five cells as schematics with
+estimated wire loads, CLK through 1 kOhm with 2 ns edges. The drawn cells' own configurations ended `SIGNOFF PASS`
+(DRC, LVS, their rows). It did not end green, on three counts mended after it: the faults check caught 3 of 5
+(the held input chopper drove VREF out of the ripple bench's alive window, and the short-delay fault made the
+clkdet bench refuse its figure at ff_hot, and signoff counts neither as a catch); `signoff/tunref_cross.toml`
+failed on a pending row under which nothing failed any more (the residual at tt, -40 C, res and cap low, 57.6 uV
+since the hold state became a charge node); and the CPU table found no CPU figure in the clkdet bench's log. The
+faults were re-aimed and checked alone afterwards (below); no whole clean-clone CI of the final commit was run.
 
 <!-- electrical-table: begin -->
 Written by `make datasheet` (tunref/datasheet.py) from the clean-clone .ci/run of commit ea9a73f: its `spec/values.csv`,
@@ -87,38 +85,34 @@ nothing.
 | violations in the flow's final detailed-route DRC report | tt | 0 | 0 | 0 | violations | at most 0 | met |
 <!-- electrical-table: end -->
 
-**CPU time of `make test`: 153 CPU-minutes** (9199 s: user 151m9.0s, system 2m10.3s, by `.ci/run`'s own line and
-by bash's `time` around it) against the budget of 180 after step 3 (design review R15); **wall time 1341 s** on
-8 cores (`signoff run` of the whole reference 1318 s). Of the ngspice analysis time the step-3 benches take 5.1
-CPU-minutes (model 2.8, the control logic's flow 1.6, load 0.7, logic 0.0), which leaves about 148 for the
-step-2 sign-off against its 150 (an estimate: the tools' time outside ngspice is not split per bench). **The figure
-is not stable:** the CI run of commit 230f969 (the same benches and product code, docs and table writers changed)
-took 190 CPU-minutes (user 188.0, system 2.7; wall 1630 s, SIGNOFF PASS again), its trim samples running the same
-number of ngspice runs at about 60% more CPU time each, and the CI run of commit 6341bf4 (the pending list changed only) took 177 (user 174.6, system 2.5; wall 1552 s, SIGNOFF PASS), so the budget stays pending (`tunref-cpu-budget`). The CPU table per bench (ngspice's own analysis time, or the command
-bench's tools', `tunref/cputime.py`, printed in the CI log):
+**CPU time of `make test`: 439 CPU-minutes** in the CI run of commit ea9a73f (user 436m39s, system 3m0s, by
+`.ci/run`'s own line; wall time 5185 s on 8 cores, shared with the crossings run), against the budget of 180
+(design review R15, pending `tunref-cpu-budget`): every configuration runs at trtol 7 since the clock source
+became real (design notes, "Numeric latch flips with the real clock source"). The CPU table per bench from the
+same run (ngspice's own analysis time, `tunref/cputime.py`, printed in the CI log; it adds up to more than
+`make test`'s CPU time because ngspice counts its analysis time on a shared host, and the clkdet bench's runs,
+about 0.2 CPU-minutes each, printed no figure there):
 
 | bench | runs | CPU-min |
 |---|---|---|
-| trim | 23 | 50.1 |
-| offset | 30 | 39.8 |
-| startup_vos | 3 | 11.2 |
-| step | 3 | 5.8 |
-| line | 3 | 4.6 |
-| startup | 3 | 4.4 |
-| fault notch_switches_closed: ripple | 3 | 3.7 |
-| ripple | 3 | 3.7 |
-| fault input_chopper_held: ripple | 3 | 3.6 |
-| fault reference_dead: startup | 3 | 3.5 |
-| noise | 3 | 3.0 |
-| model | 1 | 2.8 |
+| trim | 23 | 199.7 |
+| offset | 30 | 145.3 |
+| noclk | 3 | 46.5 |
+| startup_vos | 3 | 37.3 |
+| step | 3 | 23.3 |
+| line | 3 | 20.1 |
+| startup | 3 | 16.1 |
+| ripple | 3 | 15.6 |
+| ripple at the crossings (`signoff/tunref_cross.toml`) | 5 | 14.0 |
+| model | 1 | 10.2 |
+| faults (input_chopper_held on ripple, reference_dead on startup, notch_switches_closed on ripple) | 9 | 21.8 |
+| noise | 3 | 6.5 |
+| idd | 1 | 5.2 |
+| loop, load | 6 | 4.6 |
 | flow (control logic, ORFS) | 1 | 1.6 |
-| idd | 1 | 1.4 |
-| load | 3 | 0.7 |
-| loop | 3 | 0.6 |
 | chop_inj, ota_ac, core_ideal (the drawn cells' configurations) | 9 | 0.2 |
 | logic, and its fault | 2 | 0.0 |
-| all | 100 | 140.7 |
-
+| all | 108 | 568.1 |
 
 ## Set-up and test
 

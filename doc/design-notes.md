@@ -838,3 +838,19 @@ move VG further from the OTA's lower edge at ss_cold (50 mV there against the 10
 `tunref-vg-window`). In those runs the chopper still missed a toggle at trtol 7 three times (ff 125 C 1.7 V 60% at
 132.5 us, ss -40 C 50% at 72.5 us, tt -40 C 50% at 82.5 us, each before the window; the divider's latches,
 `tunref-fight-free-latches`).
+
+## CI after the hold against CLK's range
+
+**Aim a fault at a bench that turns the fault into a failing figure, not a refusal.** The clean-clone `.ci/run` of
+commit ea9a73f met every row (spec 20 of 20) but caught only 3 of 5 faults, since signoff counts a bench that
+refuses its figure as an error, not as a catch. `input_chopper_held` now drives VREF to 1.554 V at tt in the ripple
+bench, outside its alive window (R8), so the ripple bench refused at tt and ff_hot; the fault now fails the startup
+row, whose bench gives the end of its final window (250 us against 200) at every corner (`signoff sim
+signoff/tunref.toml startup --corner tt,ss_cold,ff_hot` on a patched copy). `missing_clock_hold_off` (VTH at 2/3 VDD)
+shortened the delay to 3.15 us at ff_hot, where HOLD then also fired while CLK ran, and the clkdet post script
+refused its delay for that; it now prints the delay measured at the two stops whatever happens while CLK runs (the
+`false_holds` row judges that) and refuses only when the chopper missed a toggle, so the fault reads 3.38 / 3.78 /
+3.15 us against 4.34 at tt / ss_cold / ff_hot (a patched copy, `signoff sim ... clkdet`). The same run failed the
+crossings' configuration on a pending row under which nothing failed any more (the residual at tt, -40 C, res and
+cap low, 57.6 uV since H and T became charge nodes; the row stays, the pending line went), and the CPU table on the
+clkdet deck, which lacked `rusage time`.
