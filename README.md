@@ -48,7 +48,13 @@ estimated wire loads, CLK through 1 kOhm with 2 ns edges. The drawn cells' own c
 clkdet bench refuse its figure at ff_hot, and signoff counts neither as a catch); `signoff/tunref_cross.toml`
 failed on a pending row under which nothing failed any more (the residual at tt, -40 C, res and cap low, 57.6 uV
 since the hold state became a charge node); and the CPU table found no CPU figure in the clkdet bench's log. The
-faults were re-aimed and checked alone afterwards (below); no whole clean-clone CI of the final commit was run.
+faults were re-aimed and rerun alone afterwards (`signoff run signoff/tunref.toml --only faults` on commit
+26c05f5, its run folders read; stopped before its clean baseline of every row finished, so it gave no
+verdict): `input_chopper_held` and `reference_dead` 250 us against 200 on the startup row, `notch_switches_closed`
+41.8 / 30.5 / 53.7 mV of ripple against 0.5, `missing_clock_hold_off` 3.38 / 3.78 / 3.15 us against 4.34 on
+`hold_delay` (tt / ss_cold / ff_hot), and `ctrl_load_mid_window` 1 failure on the logic row. `signoff run
+signoff/tunref_cross.toml` on commit f2a0fe3 ended `SIGNOFF OPEN` with the two residual rows pending. No whole
+clean-clone CI of the final commit was run.
 
 <!-- electrical-table: begin -->
 Written by `make datasheet` (tunref/datasheet.py) from the clean-clone .ci/run of commit ea9a73f: its `spec/values.csv`,

@@ -75,7 +75,7 @@ One line for each finding of the review of the first cut, with the test or run t
 | R16 | The flip is numeric (design notes, "What flipped the latch"): six samples that flipped ran clean with Gear, 0.2 ns edges and no guards; fight-free C2MOS latches flipped too without guards | that table (scratch runs of the old trim deck); every bench and the trim search without guards (CI) | guards out of every bench and the trim search; fight-free latches not taken: open, pending `tunref-fight-free-latches` |
 | R17 | The pnp units set the tilt (the kit ties each unit's XTI to its Is mismatch): Q1 4 units and Q2 36 instead of 1 and 8; trim target 1.250 V + 2.68 mV | `tilt` bench (core and trim cell, ideal amplifier, 20 samples) with one class of mismatch off at a time (scratch); table below | rms tilt at -40 / 125 C 0.73 / 1.37 mV before, 0.42 / 0.80 mV after; the accuracy row over 20 samples in CI |
 | R18 | A `load` bench (step 3): the largest DC load from VREF to ground with VREF within 0.1% of its unloaded value, from two operating points of the frozen loop in both chopper states; a row of the project's own (`load`, at least 3 uA, every corner) holds the range the datasheet states | `load` at every corner (CI); one chopped transient at tt with 5.0, 5.7 and 6.0 uA loads (scratch, benches/load.sp's comments) | row met at every corner: 5.867 / 3.536 / 9.749 uA at tt / ss_cold / ff_hot (CI run of commit 5c326bf); at the limit the follower is off (a scratch copy of the deck with an ammeter); the chopped transient held 5.7 uA within 0.22 mV and lost 14.1 mV at 6.0 uA, so the DC limit holds within 3%; stated in the datasheet beside a converter's draw. Closed |
-| R19 | A project row `residual_3sigma` on `ripple.residual_3sigma_uv` (<= 60 uV, every corner); goal, 'tool:' row and script retired; the held-chopper fault aimed at it; the ripple bench's alive window widened by the shift a failed chopper gives its deliberate 10 mV (12.3%) | the row in CI; the fault in a faults-only run and in CI | row met at every corner (CI); fault caught (faults-only run, below) |
+| R19 | A project row `residual_3sigma` on `ripple.residual_3sigma_uv` (<= 60 uV, every corner); goal, 'tool:' row and script retired; the held-chopper fault aimed at it; the ripple bench's alive window widened by the shift a failed chopper gives its deliberate 10 mV (12.3%) | the row in CI; the fault in a faults-only run and in CI | row met at every corner (CI); fault caught (faults-only run, below); since the CI run of commit ea9a73f the held chopper drives VREF out of the ripple bench's alive window, so its fault fails the startup row instead (250 us at every corner) |
 | R20 | First choice, an oscillator: three designs built and tried, none taken (design notes, "The missing-clock fallback", "second attempt", "third attempt"; the third kept on branch `missing-clock-attempt-3`: 0.93% / 0.22% at tt, 1.29% / 1.31% at ss_cold, 2.09% / 0.37% at ff_hot). Second choice, taken: the hold (HOLD opens every notch switch, the notch clamps the OTA's output near VG, the window and the divider keep their state until CLK returns) (design notes, "The missing-clock hold") | the `noclk` bench (CLK stopped 200 us after start-up, low in the +10 mV copy and high in the -10 mV copy, every corner) and its rows `noclk_dev` (1%) and `noclk_settle` (0.5%); the fault `missing_clock_hold_off` (threshold at 0: the hold 9.8 us late, VREF 4.77% off at tt, scratch run) | met in scratch runs of the committed netlists (but for node names and comments): 0.335 / 0.0033% at tt, 0.430 / 0.415% at ss_cold, 0.710 / 0.0034% at ff_hot (the same to the digit in the CI run of commit db6e87d; its fault caught there, 2.69 to 4.77%); the chopper stops while CLK is missing (oscillator pending), and HOLD is not on a pin (pending `tunref-hold-flag`) |
 | R21 | `input_chopper_held` now patches the wiring (`spice/tunref.spice` and the bench wiring that mirrors it), where the simulated netlist changes | a faults-only `signoff run ... --only faults` before CI (below) | all three faults caught |
 | R22 | The trim bench lists the core, the OTA and the chopper in `cell`; `tunref/trim.py` refuses a netlist that lacks one, and its log names the netlist and its extracted capacitors | pytest `test_main_refuses_netlist_without_drawn_block`; the trim logs of CI | pytest green; CI trim logs name build/.../cells.spice with the extracted wiring |
