@@ -246,12 +246,14 @@ simulated extracted (wiring capacitance) in every row.
   at every corner and crossing: row `hold_delay`), the clock generator raises HOLD: the hold capacitor keeps VG
   and VREF, the window that was running is discarded, and the OTA's output is clamped to a buffered copy of VG.
   HOLD falls at the first notch edge after CLK returns (7.5 us after CLK's first edge back when it stopped low,
-  10 us when it stopped high), so the loop restarts on a whole window and never runs unchopped. The `noclk` rows
+  10.0 us when it stopped high, at every corner: the `clkdet` bench's release figures in the clean-clone CI run of
+  commit ea9a73f), so the loop restarts on a whole window and never runs unchopped. The `noclk` rows
   (CLK stopped for 60 us with +-10 mV inside the choppers) hold VREF within 1% throughout and within 0.5% from
   100 us after CLK returns; their figures are in the table above. While CLK is missing the loop does not correct
   VREF, so a long pause leaves VREF to the hold capacitor's leakage (not simulated beyond 60 us). Wire HOLD to
   `tunref_ctrl`'s `losc`, so that READY falls during a hold. During the supply ramp HOLD may pulse for about
-  0.1 us at ss, -40 C, before NT is up; READY is low then.
+  0.1 us before NT is up (seen at ss, -40 C, 1.7 V, res and cap low in scratch runs of the `noclk` and `ripple`
+  benches, design notes, "The hold and start-up states as charge"); READY is low then.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
   follower, the clock generator and the bias cell are simulated as schematics (the table says "part schematic").
 - **The control logic** is synthesised, placed and routed by ORFS (router DRC only); it is not simulated at gate
