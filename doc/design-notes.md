@@ -684,7 +684,10 @@ signoff/tunref.toml idd --corner tt`, against 27.76 uA in the CI run of commit d
 `v(xpos.hold)` is no node, and ngspice stopped at `wrdata` after the whole transient ("no such vector
 xpos.hold"): the bench gave no figure at any corner. Fix: the deck saves the pins `holdp` and `holdn`. The stop is
 now 60 us instead of 200 us (CLK back at 261 and 262.5 us, run to 380 us), with the settle window from 100 us
-after the return only; the hold's droop shows in dev_max_pct, which covers the stop. `tunref/noclkpost.py`
+after the return only; the hold's droop shows in dev_max_pct, which covers the stop. The shorter stop is a cost
+cut, not a looser test of the hold: VREF moved less than 0.03 mV over the 60 us at tt and ff_hot (the runs below),
+so a 200 us stop at that rate would add about 0.1 mV, against the 12.5 mV of the 1% row; what a stop of more than
+60 us does is not simulated, and the datasheet says so. `tunref/noclkpost.py`
 refuses its figures when HOLD rises outside a copy's stop, or is still high 13 us after CLK's return. Its first
 run at ss_cold refused them: HOLD pulsed for 190 ns at 5.0 us, a CLK edge in the supply ramp (VDD 0.85 V), where
 H's power-up state passed to HOLD before the start-up flag NT was up to mask it. The check now starts at the end of
