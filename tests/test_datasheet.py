@@ -81,3 +81,13 @@ def test_markers_must_be_there():
 def test_a_row_without_value_fails(tmp_path):
     with pytest.raises(datasheet.SheetError, match="model"):
         datasheet.table(_folder(tmp_path), "x", ROWS, set())
+
+
+def test_a_rows_bench_conditions_stand_before_part_schematic(tmp_path):
+    rows = ROWS + [{"name": "startup", "figure": "startup.t_settle_us", "max": 200, "unit": "us",
+                    "about": "time from the start of a 10 us supply ramp; every corner"}]
+    body = datasheet.table(_folder(tmp_path), "x", rows, PENDING)
+    line = next(x for x in body.splitlines() if x.startswith("| time from the start"))
+    assert "| tt; 10 pF, no DC load; part schematic | 60.15 | 60.15 | 60.15 | us | at most 200 | met |" in line
+    # a row with no conditions of its own keeps only its corners
+    assert "| loop phase margin | tt, ss_cold, ff_hot | 88 |" in body

@@ -33,6 +33,9 @@ TARGETS = (ROOT / "doc" / "datasheet.md", ROOT / "README.md")
 BEGIN, END = "<!-- electrical-table: begin -->", "<!-- electrical-table: end -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# a row's bench conditions that its words in the locked limits do not state, by row name
+# (the start-up bench loads VREF with 10 pF and nothing else)
+CONDITIONS = {"startup": "10 pF, no DC load"}
 
 
 class SheetError(Exception):
@@ -159,7 +162,8 @@ def table(folder, run_name, rows=None, pending=None):
         typ = [v for w, v, _u, _n in vals if w == "tt"]
         samples = [w for w, _v, _u, _n in vals if "sample" in w]
         corners = [c for c in CORNERS if any(w == c for w, _v, _u, _n in vals)]
-        cond = "; ".join(x for x in (", ".join(corners), "%d samples at tt" % len(samples) if samples else "") if x)
+        cond = "; ".join(x for x in (", ".join(corners), "%d samples at tt" % len(samples) if samples else "",
+                                     CONDITIONS.get(name, "")) if x)
         if any(n == "schematic" for _w, _v, _u, n in vals):
             cond += "; part schematic"
         ok = all(_met(row, v) for v in nums)

@@ -71,7 +71,7 @@ nothing.
 | residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 1.307 | - | 40.72 | uV | at most 60 | met |
 | chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.014 | 0.014 | 0.0417 | mV | at most 0.5 | met |
 | \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0386 | 0.0445 | 0.1237 | mV | at most 1 | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.14 | 60.15 | 100.4 | us | at most 200 | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; 10 pF, no DC load; part schematic | 40.14 | 60.15 | 100.4 | us | at most 200 | met |
 | loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.43 | 88.64 | 88.87 | deg | at least 55 | met |
 | overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0 | 0.008 | 0.161 | % | at most 10 | met |
 | supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 32.08 | 32.08 | 32.08 | uA | at most 60 | met |

@@ -20,7 +20,7 @@ Analog block `tunref` (`spice/tunref.spice`):
 | VSS | supply | 0 V | ground; also the pnp substrate |
 | CLK | input | 0 / VDD, 180 to 220 kHz, 40 to 60% duty | the chopping clock (200 kHz nominal): chopping at half its rate, one notch window per chopping period. Must run (see Limits) |
 | T0..T5 | input | 0 / VDD | trim code, unsigned, VREF rising with the code; 32 is the centre. From `tunref_ctrl` |
-| VREF | output | 1.250 V | the reference, for 10 pF and a DC load within the range below |
+| VREF | output | 1.250 V | the reference, for 10 pF, and once started a DC load within the range below |
 | HOLD | output | 0 / VDD | high while CLK is missing and the loop is held (see Limits); to `tunref_ctrl`'s `losc` |
 
 Digital block `tunref_ctrl` (`rtl/tunref_ctrl.sv`, sky130_fd_sc_hd; TUNREF's PH1 and NT are taken from the
@@ -93,7 +93,7 @@ nothing.
 | residual OTA input offset with chopping on, magnitude of its average over whole chopping periods | 30 samples at tt; part schematic | 1.307 | - | 40.72 | uV | at most 60 | met |
 | chopping ripple at VREF into 10 pF, peak to peak over whole chopping periods in steady state | tt, ss_cold, ff_hot; part schematic | 0.014 | 0.014 | 0.0417 | mV | at most 0.5 | met |
 | \|Vref(1.9 V) - Vref(1.7 V)\|, each averaged over whole chopping periods | tt, ss_cold, ff_hot; part schematic | 0.0386 | 0.0445 | 0.1237 | mV | at most 1 | met |
-| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; part schematic | 40.14 | 60.15 | 100.4 | us | at most 200 | met |
+| time from the start of a 10 us supply ramp until VREF stays within 0.5% of its final value | tt, ss_cold, ff_hot; 10 pF, no DC load; part schematic | 40.14 | 60.15 | 100.4 | us | at most 200 | met |
 | loop phase margin from .ac, the lower of the two frozen chopper states, notch switches held closed | tt, ss_cold, ff_hot; part schematic | 88.43 | 88.64 | 88.87 | deg | at least 55 | met |
 | overshoot of VREF's period averages after a step at the OTA input, chopping and notch running | tt, ss_cold, ff_hot; part schematic | 0 | 0.008 | 0.161 | % | at most 10 | met |
 | supply current averaged over whole chopping periods, clock generator included | tt; part schematic | 32.08 | 32.08 | 32.08 | uA | at most 60 | met |
@@ -120,8 +120,10 @@ sinks well (the follower takes any current pushed into it) but sources only what
 load, since a DC load from VREF to ground takes from the same current source (design review R18). The `load`
 bench finds the largest such load with VREF within 0.1% of its unloaded value; its figures at each corner are in
 the table above (row `load`, at least 3 uA at every corner), and at the limit the follower is off, so beyond it
-VREF falls fast. A chopped transient at tt (scratch decks, `benches/load.sp`'s comments) held 5.0 uA within
-0.13 mV, and 5.7 uA (97% of the limit) within 0.22 mV only after a tail of some 50 us.
+VREF falls fast. The range is a steady-state figure. A DC load connected from power-up slows start-up, and with
+3 uA at ss_cold start-up fails the start-up row. A chopped transient at tt (scratch decks, `benches/load.sp`'s
+comments) held 5.0 uA within 0.13 mV, and 5.7 uA (97% of the limit) within 0.22 mV only after a tail of some
+50 us.
 
 What a converter's reference input draws: a capacitive (charge-redistribution) DAC draws on average about
 C_DAC x VREF x f_s, e.g. 1 pF x 1.25 V x 1 MS/s = 1.25 uA, plus charge spikes at each conversion step that the
@@ -245,15 +247,15 @@ simulated extracted (wiring capacitance) in every row.
   edge for longer than the detector's delay (at least 4.34 us, 1.3 times the longest half period of that range,
   at every corner and crossing: row `hold_delay`), the clock generator raises HOLD: the hold capacitor keeps VG
   and VREF, the window that was running is discarded, and the OTA's output is clamped to a buffered copy of VG.
-  HOLD falls at the first notch edge after CLK returns (7.5 us after CLK's first edge back when it stopped low,
-  10.0 us when it stopped high, at every corner: the `clkdet` bench's release figures in the clean-clone CI run of
-  commit ea9a73f), so the loop restarts on a whole window and never runs unchopped. The `noclk` rows
-  (CLK stopped for 60 us with +-10 mV inside the choppers) hold VREF within 1% throughout and within 0.5% from
-  100 us after CLK returns; their figures are in the table above. While CLK is missing the loop does not correct
-  VREF, so a long pause leaves VREF to the hold capacitor's leakage (not simulated beyond 60 us). Wire HOLD to
-  `tunref_ctrl`'s `losc`, so that READY falls during a hold. During the supply ramp HOLD may pulse for about
-  0.1 us before NT is up (seen at ss, -40 C, 1.7 V, res and cap low in scratch runs of the `noclk` and `ripple`
-  benches, design notes, "The hold and start-up states as charge"); READY is low then.
+  HOLD falls at the first notch edge after CLK returns (within two CLK periods of CLK's return; which CLK fall
+  that is depends on the chop state at the stop, so it varies by one CLK period from part to part), so the loop
+  restarts on a whole window and never runs unchopped. The `noclk` rows (CLK stopped for 60 us with +-10 mV
+  inside the choppers) hold VREF within 1% throughout and within 0.5% from 100 us after CLK returns; their
+  figures are in the table above. While CLK is missing the loop does not correct VREF, so a long pause leaves
+  VREF to the hold capacitor's leakage (not simulated beyond 60 us). Wire HOLD to `tunref_ctrl`'s `losc`, so that
+  READY falls during a hold. During the supply ramp HOLD may pulse for about 0.1 us before NT is up (seen at ss,
+  -40 C, 1.7 V, res and cap low in scratch runs of the `noclk` and `ripple` benches, design notes, "The hold and
+  start-up states as charge"); READY is low then.
 - **Drawn cells.** The core, the OTA and the input chopper are drawn and extracted; the trim cell, the notch, the
   follower, the clock generator and the bias cell are simulated as schematics (the table says "part schematic").
 - **The control logic** is synthesised, placed and routed by ORFS (router DRC only); it is not simulated at gate

@@ -714,10 +714,12 @@ read high):
 
 VREF holds within 0.03 mV through the stop at tt and ff_hot; the deviation is the step at the restart (+4.55 /
 -4.93 mV at tt, +4.19 / -6.41 mV at ff_hot for the +10 / -10 mV copies), gone to 0.7 mV one window later. HOLD
-falls 7.5 us (CLK stopped LOW) and 10.0 us (stopped HIGH) after CLK's first edge back, at the first notch edge
-(clkdet's release figures). The fault `missing_clock_hold_off` (the divider's top resistor at half length, VTH =
-2/3 VDD) gave delay_us 3.373 at tt against the row's 4.34, in a patched copy of the tree. In clkdet, with CLK's
-2 ns edges through 1 kOhm and Gear at trtol 7, no latch flipped: every CLK rise toggled PH1 at all nine corners.
+falls at the first notch edge after CLK's return, within two CLK periods of it; which CLK fall that is depends on
+the chop state at the stop, so it varies by one CLK period from part to part (clkdet's release figures, 7.5 us
+stopped LOW and 10.0 us stopped HIGH, are those of one chop state at the stop). The fault `missing_clock_hold_off`
+(the divider's top resistor at half length, VTH = 2/3 VDD) gave delay_us 3.373 at tt against the row's 4.34, in a
+patched copy of the tree. In clkdet, with CLK's 2 ns edges through 1 kOhm and Gear at trtol 7, no latch flipped:
+every CLK rise toggled PH1 at all nine corners.
 
 **The chopper's start-up flip-flop flipped at a crossing (R16).** `ripple` at ss, -40 C, 1.7 V, res and cap low
 with a 40/60 CLK (the fixture's pulse at 40% duty in a scratch copy, 0.2 ns edges, the product's trtol 20) read
