@@ -115,15 +115,15 @@ nothing.
 
 ## Output drive
 
-The output stage is a pfet source follower from VG with a current source of 13 units from VDD above it: VREF
-sinks well (the follower takes any current pushed into it) but sources only what the follower carries at no
-load, since a DC load from VREF to ground takes from the same current source (design review R18). The `load`
-bench finds the largest such load with VREF within 0.1% of its unloaded value; its figures at each corner are in
-the table above (row `load`, at least 3 uA at every corner), and at the limit the follower is off, so beyond it
-VREF falls fast. The range is a steady-state figure. A DC load connected from power-up slows start-up, and with
-3 uA at ss_cold start-up fails the start-up row. A chopped transient at tt (scratch decks, `benches/load.sp`'s
-comments) held 5.0 uA within 0.13 mV, and 5.7 uA (97% of the limit) within 0.22 mV only after a tail of some
-50 us.
+The output stage is a pfet source follower from VG with a current source of 13 units from VDD above it: VREF sinks
+well (the follower takes any current pushed into it) but sources only what the follower carries at no load, since a
+DC load from VREF to ground takes from the same current source (design review R18). The `load` bench finds the
+largest such load with VREF within 0.1% of its unloaded value; its figures at each corner are in the table above
+(row `load`, at least 3 uA at every corner), and at the limit the follower is off, so beyond it VREF falls fast.
+The range is a steady-state figure. A DC load connected from power-up slows start-up, and with 3 uA at ss_cold
+start-up fails the start-up row (a case reported against this release, outside the project's benches). A chopped
+transient at tt (scratch decks, `benches/load.sp`'s comments) held 5.0 uA within 0.13 mV, and 5.7 uA (97% of the
+limit) within 0.22 mV only after a tail of some 50 us.
 
 What a converter's reference input draws: a capacitive (charge-redistribution) DAC draws on average about
 C_DAC x VREF x f_s, e.g. 1 pF x 1.25 V x 1 MS/s = 1.25 uA, plus charge spikes at each conversion step that the
