@@ -83,7 +83,7 @@ One line for each finding of the review of the first cut, with the test or run t
 | R24 | CLK's accepted range stated (180 to 220 kHz, 40 to 60% duty; the datasheet's pins); the detector's ramps lengthened so that its shortest delay exceeds 1.3 x 3.33 us at every corner and crossing; the hold latched as a refreshed charge node from the detector to the next notch edge after CLK returns, the running window discarded onto VCL, now a buffered copy of VG (design notes, "The missing-clock hold against CLK's range", "The hold and start-up states as charge"); HOLD on a pin of `tunref`, for the control logic's LOSC | the `clkdet` bench (the clock generator loaded by the chopper, the OTA and the notch) with the rows `hold_delay` (at least 4.34 us) and `false_holds` (none at 180 and 220 kHz, 40 and 60% duty), the fault `missing_clock_hold_off` aimed at `hold_delay`; every transient bench saves HOLD and refuses its figure if HOLD rises while CLK runs; `noclk` at every corner; `ripple` at ss, -40 C, 1.7 V, res and cap low over the duty range in `signoff/tunref_cross.toml` | `clkdet` delay 4.57 to 7.22 us over the five crossings of `make crossings` on commit ea9a73f (doc/crossings.md), no false hold; `ripple` at that crossing 0.0046 / 0.0136 / 0.0355 mV at 40 / 50 / 60% duty (was 27.6 mV at 50%), met again in `signoff/tunref_cross.toml` in the CI run of commit ea9a73f; the residual there misses (pending, R29); the corners' figures are the README's results |
 | R27 | Every tree body on BW, a well node that a follower holds at the taps' middle from VDD (nfets in a p-well isolated by deep n-well), so each junction sees only a few mV and the wells' leakage does not come from the string (design notes, "The trim tree's leakage by design") | `trim` at ff_hot (`--samples 0`) on the product and on scratch copies with the tree nfets' junction areas and perimeters alone at 0.5x and 2x | VREF at 125 C 1.246858 / 1.246867 / 1.246843 V, inaccuracy 0.2513 / 0.2507 / 0.2526%, the same code 33 (against about 2.2 mV for the cell that cancelled nfet and pfet leakage) |
 | R29 | CLK through 1 kOhm with 2 ns edges, T0..T5 through 10 kOhm, in every transient bench and the trim search; estimated wire loads on the five schematic cells; trtol 7 everywhere, since at 20 the divider's static latches flipped numerically with the real source (design notes, "Numeric latch flips with the real clock source") | `make crossings` (crossings/tunref_crossings.toml: five crossings, each block's short bench, the rows' limits) writing doc/crossings.md; the failing cases kept in CI in `signoff/tunref_cross.toml` | every row met at the five crossings (make crossings on commit ea9a73f) except the residual of a 3-sigma offset at res and cap low (65.1 to 351.2 uV at ss -40 C 1.7 V, 78.5 uV at ff 125 C 1.7 V with 40% duty; cause found, one attempt recorded), pending, and one ripple run, 0.5156 mV at ff 125 C 1.9 V res and cap high with 60% duty after a numerically missed chop toggle (`tunref-fight-free-latches`); the whole reference's rows on the new sources and loads are the README's results |
-| I19 | Datasheet: the DC load range holds once started; start-up row at 10 pF, no DC load; HOLD falls within two CLK periods of CLK's return, varying by one period with the chop state | documents only | no run |
+| I19 | Datasheet: the DC load range holds once started; start-up row at 10 pF, no DC load; HOLD's release within two CLK periods of CLK's return | pytest: the start-up row's conditions | CI run of commit 73fb61f: the same table rows |
 
 R3 is closed by R20's hold; the oscillator stays pending. R13's wall time is within CI's limit (1341 to 1630 s on 8 cores in the CI runs of commits 5c326bf, 230f969 and 6341bf4); its CPU budget is R15's, open.
 
